@@ -8,8 +8,10 @@ CONFIG   := signoff/aub_predictive_sar.toml
 CONFIGS  := $(filter-out %.limits.toml signoff/scratch_%.toml,$(wildcard signoff/*.toml))
 CORNERS  := typ,slow_cold,slow_hot,fast_hot
 PYTHON   ?= python3
+# the interpreter with KLayout's Python module (and gdstk), for the layout script
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all tables cosim synth typ corners mismatch test pytest rtl long signoff pending clean
+.PHONY: all tables cosim synth flow layout layout_gds typ corners mismatch test pytest rtl long signoff pending clean
 
 all: cosim
 
@@ -27,6 +29,15 @@ build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 synth: build/synth/sar_ctrl.spice
 build/synth/sar_ctrl.spice: rtl/sar_ctrl.sv tools/synth_ctrl.sh tools/gates_to_spice.py
 	bash tools/synth_ctrl.sh
+
+## The drawn track-and-hold core: the layout script (build/layout/th_core.gds, doc/th_core_layout.png)
+layout_gds: build/layout/th_core.gds
+build/layout/th_core.gds: layout/th_core.py layout/drawkit.py spice/th_core.spice spice/th_net.spice spice/ota.spice spice/cmfb.spice
+	$(PYTHON_EXE) layout/th_core.py
+
+## ... then its DRC, LVS, extraction and its row on the extracted core (signoff/th_core.toml)
+layout: layout_gds
+	signoff run signoff/th_core.toml
 
 ## 8 samples of a -1 dBFS 3/8 fs sine at the typical corner, codes printed
 typ: cosim
@@ -46,9 +57,14 @@ pytest:
 ## the controller's self-checking Icarus bench (reset in mid-frame, valid, no X after reset)
 rtl:
 	bash tests/rtl/run.sh
+	sh tests/rtl/reset_test.sh
+
+## the controller through the kit's stock OpenROAD flow, slow and fast corners (build/flow)
+flow:
+	sh flow/run.sh
 
 ## pytest and the controller's Icarus bench, then `signoff run` whole on each configuration in signoff/
-test: pytest rtl cosim synth
+test: pytest rtl cosim synth layout_gds
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -41,9 +41,13 @@ rip vsrcp vinp 50
 rin vsrcn vinn 50
 bvind vind 0 v = v(vinp) - v(vinn)
 
-* Clock 14 MHz (rises at 0, T, 2T ...), reset, test mode off.
+* Clock 14 MHz (rises at 0, T, 2T ...), reset, test mode off. A deck may add a second reset
+* pulse (DR-3) by setting rst2_at and rst2_len after its .include of this file (ngspice keeps
+* the last value of a .param); by default the pulse starts at 1 s, after the end of any run.
 vclk clk 0 pulse(0 {vdd} 0 50p 50p {T/2-50p} {T})
-vrst rst_n 0 pwl(0 0 {14.25*T} 0 {14.25*T+0.1n} {vdd})
+.param rst2_at=1 rst2_len={3*T}
+vrst rst_n 0 pwl(0 0 {14.25*T} 0 {14.25*T+0.1n} {vdd} {rst2_at} {vdd} {rst2_at+0.1n} 0
++ {rst2_at+rst2_len} 0 {rst2_at+rst2_len+0.1n} {vdd})
 vtst test 0 0
 vtc tc 0 0
 

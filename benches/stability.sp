@@ -17,7 +17,14 @@
 * margin by 1.3 deg and the others by < 0.3 deg (docs/failures_th.md):
 *   vx  -> vcmi + (own out - other out)/2: sets the DC operating point as the capacitive
 *          feedback does (vx at vcmi, outputs at their CM) without acting at the sweep;
-*   hb-eb (hold) -> vcmi; cmfb -> out CM - vcm + vbcm (the SC CMFB's steady state).
+*   hb-eb (hold) -> vcmi; cmfb -> out CM - vcm + vbcm (the SC CMFB's steady state);
+*   the cmfb's Cs plates (ap, an -> vcm; bp, bn -> vbcm: the levels c1 gives them), reached
+*          by their hierarchical names (xct.ap ...). With c1 = c2 = init = 0 their only DC
+*          path is the leakage of three off transmission gates, ~1e-12 S a plate at slow_cold
+*          (~1e-11 typ, ~1e-9 slow_hot), and there the Newton iteration did not converge:
+*          gmin stepping reached 1e-12 and failed as gmin was removed, source stepping
+*          stalled at 4.9 %, and the transient op took ~5 min an analysis (Design failures,
+*          "stability at slow_cold"). They hang on off switches, outside the loops.
 * An open-loop OTA copy (ideal DC CM loop, 1.5 pF per side) gives dc_gain_db and gbw_mhz.
 * Prints pm_track_deg, pm_hold_deg, cm_pm_track_deg, cm_pm_hold_deg, ugf_*_mhz, dc_gain_db,
 * gbw_mhz, and the OTA operating point of each configuration (output CM, cmfb, vx, folding
@@ -70,6 +77,10 @@ rxdpt vxp_t xdp_t 1e6
 rxdnt vxn_t xdn_t 1e6
 ecdt cdc_t 0 vol='(v(outp_t)+v(outn_t))/2-0.55+v(vbcm_t)'
 rcdt ncm_t cdc_t 1e6
+rsapt xct.ap vcm 1e6
+rsant xct.an vcm 1e6
+rsbpt xct.bp vbcm_t 1e6
+rsbnt xct.bn vbcm_t 1e6
 * ---------------------------------------------------------------- hold
 iinh 0 ibias_h 10u
 vpreh ib_pre_h vdda 0
@@ -106,6 +117,10 @@ rbph hbp_h vcmi_h 1e6
 rbnh hbn_h vcmi_h 1e6
 ecdh cdc_h 0 vol='(v(outp_h)+v(outn_h))/2-0.55+v(vbcm_h)'
 rcdh ncm_h cdc_h 1e6
+rsaph xch.ap vcm 1e6
+rsanh xch.an vcm 1e6
+rsbph xch.bp vbcm_h 1e6
+rsbnh xch.bn vbcm_h 1e6
 * ---------------------------------------------------------------- open loop, 1.5 pF
 iino 0 ibias_o 10u
 vpreo ib_pre_o vdda 0
@@ -118,10 +133,14 @@ clpo outp_o 0 1.5p
 clno outn_o 0 1.5p
 .nodeset v(outp_t)=0.55 v(outn_t)=0.55 v(outp_h)=0.55 v(outn_h)=0.55 v(outp_o)=0.55 v(outn_o)=0.55
 .nodeset v(vxp_t)=0.3 v(vxn_t)=0.3 v(vxp_h)=0.3 v(vxn_h)=0.3 v(ncm_t)=0.35 v(ncm_h)=0.35
-* gear integration for the transient operating point that each analysis may fall back on
-* (slow_cold: the ac runs repeated the op, whose gmin and source stepping failed, and the
-* trapezoidal transient op stopped with "timestep too small")
-.option method=gear reltol=1e-4
+* the 10 uA of each bias block's input: from the all-zero start its only path is off
+* (cascode and mirror), and the first Newton step put the rppd Rsb past its vmax (NaN at
+* ibias, then gmin stepping for every analysis): 0.6 V is about Vgs(Mn0) + 10 uA x Rsb
+* (0.47 V fast_hot to 0.63 V slow_cold).
+* From there the plain Newton iteration converges in 150-200 iterations at slow_cold, past
+* the default limit of 100 (itl1).
+.nodeset v(ibias_t)=0.6 v(ibias_h)=0.6 v(ibias_o)=0.6
+.option itl1=500
 .control
 op
 * a failed operating point silently becomes a transient one: judge it, and without a

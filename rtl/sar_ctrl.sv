@@ -106,7 +106,7 @@ module sar_ctrl (
         // Keep the trial bit on comp = 1, then try the next lower bit.
         code_p <= trial(code_p, cyc, comp);
         code_n <= ~trial(code_p, cyc, comp);
-        if (real_conv && !rdy) err <= 1'b1;
+        if (real_conv && rdy !== 1'b1) err <= 1'b1;  // rdy low or unknown: unresolved
         if (cyc == 4'd9) begin
           data  <= trial(code_p, cyc, comp);
           valid <= real_conv | valid;

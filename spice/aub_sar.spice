@@ -29,8 +29,12 @@ Xpg clk init_a track_a settle_a hold_a comp_en_a top_en_a
 * --- the controller in d_cosim: one input vector, two output vectors (rtl/sar_ctrl_cosim.sv:
 *     ngspice's Icarus shim passes a port as one 32-bit word, so 39 outputs are 26 + 13,
 *     listed one after the other in one bracket) ---
-Actl_in [clk rst_n comp rdy test tc9 tc8 tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0]
-+ [z_clk z_rst_n z_comp z_rdy z_test z_tc9 z_tc8 z_tc7 z_tc6 z_tc5 z_tc4 z_tc3 z_tc2 z_tc1 z_tc0] aub_sar_adc
+* Pins (clock, reset, test) through one threshold: a band would make each edge X for a moment,
+* and Verilog takes 0 -> X and X -> 1 as two edges. comp and rdy, read only at clock edges, keep
+* a band, so the latch's slow crossings make no event chatter.
+Actl_pin [clk rst_n test tc9 tc8 tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0]
++ [z_clk z_rst_n z_test z_tc9 z_tc8 z_tc7 z_tc6 z_tc5 z_tc4 z_tc3 z_tc2 z_tc1 z_tc0] aub_sar_adc_pin
+Actl_cmp [comp rdy] [z_comp z_rdy] aub_sar_adc_cmp
 Actrl [z_clk z_rst_n z_comp z_rdy z_test z_tc9 z_tc8 z_tc7 z_tc6 z_tc5 z_tc4 z_tc3 z_tc2 z_tc1 z_tc0]
 + [z_track z_settle z_hold z_comp_en z_top_en z_init z_cp9 z_cp8 z_cp7 z_cp6 z_cp5 z_cp4 z_cp3 z_cp2 z_cp1 z_cp0
 + z_cn9 z_cn8 z_cn7 z_cn6 z_cn5 z_cn4 z_cn3 z_cn2 z_cn1 z_cn0
@@ -84,9 +88,7 @@ XB_tdout test_dout a_tdout vddd vssd sg13g2_buf_2
 XB_err err a_err vddd vssd sg13g2_buf_2
 .ends aub_sar
 
-* The analog-to-digital bridge has a band between 0.3 and 0.7 vdd, added against "timestep too
-* small" at strobes. Open (docs/failures.md): in the CI run of 2026-12-23 the controller then ran
-* wild; the suspected cause is the clock passing the band as X (two rising edges in Verilog).
-.model aub_sar_adc adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
+.model aub_sar_adc_pin adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+.model aub_sar_adc_cmp adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 .model aub_sar_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 .model aub_sar_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_ctrl.vvp"]

@@ -6,6 +6,9 @@ measures `bench_done = 1` last (a `.meas ... param`). This script reads the deck
 figures and prints them as `name = number`. It exits non-zero, printing the reason, when the log
 is cut or lacks a measure, when a code is not marked valid, or when the controller flagged an
 unresolved comparator decision (err, DR-5): such a run is a failure, never a silent code.
+The one exception is `transition`, whose input sits on a transition on purpose: it prints
+err_flagged (1 when err was set before the first code was read) for its row, and fails only
+on a cut log, a missing measure or an input off the transition.
 """
 
 import os
@@ -110,8 +113,103 @@ def startup(text, count=5):
     return out
 
 
+def _integer_code(value, name):
+    """A code read through the deck's logistic decoder is an integer unless a bit sat between the
+    rails (a controller output X, shown by the digital-to-analog bridge at vdd/2)."""
+    if abs(value - round(value)) > 0.05:
+        raise RunFailed(f"{name} = {value:g} is not an integer: a bit of the code is neither 0 nor 1")
+    return int(round(value))
+
+
+def transition(text, count=2):
+    """The input on the 511/512 transition (DR-5): err_flagged = 1 when err is high when the first
+    code is read (err is sticky: every later code is flagged too), else 0 (a silent code).
+    unresolved_silent counts the codes read valid with err low whose MSB decision was registered
+    while rdy was not clearly high (below the comparator bridge's upper threshold, 0.7 vdd in
+    spice/aub_sar.spice: the controller then reads rdy as 0 or as unknown): the case DR-5 forbids.
+
+    The evidence is printed with it: for each sample, the latch's outputs and rdy just before the
+    MSB decision is registered, the time from the strobe to rdy rising, err after that edge, the
+    code and its valid flag. The run fails (no figure) when the input is not on the transition,
+    when err was set before the first MSB decision, or when a measure is missing.
+    """
+    names = ["vin", "tstrobe", "trdy", "rdy", "comp", "o1_", "o2_", "errmsb", "out", "valid", "errout"]
+    found = values(text, [f"{n}{k}" for n in names for k in range(count)] + ["errpre0", "err_v", "vdd_v"])
+    half = found["vdd_v"] / 2
+    for k in range(count):
+        if abs(found[f"vin{k}"]) > 0.01 * codes.LSB:
+            raise RunFailed(f"sample {k} is {found[f'vin{k}'] / codes.LSB:g} LSB off the 511/512 transition")
+    if found["errpre0"] > half:
+        raise RunFailed("err was set before the first MSB decision: it does not come from the transition")
+    out = {}
+    silent = unresolved_silent = 0
+    for k in range(count):
+        flagged = found[f"errout{k}"] > half
+        valid = found[f"valid{k}"] > half
+        if valid and not flagged:
+            silent += 1
+            if found[f"rdy{k}"] < 0.7 * found["vdd_v"]:
+                unresolved_silent += 1
+        out |= {
+            f"rdy_at_msb{k}_v": found[f"rdy{k}"],
+            f"comp_at_msb{k}_v": found[f"comp{k}"],
+            f"o1_at_msb{k}_v": found[f"o1_{k}"],
+            f"o2_at_msb{k}_v": found[f"o2_{k}"],
+            f"t_rdy_msb{k}_ns": (found[f"trdy{k}"] - found[f"tstrobe{k}"]) * 1e9,
+            f"err_after_msb{k}": int(found[f"errmsb{k}"] > half),
+            f"code{k}": _integer_code(found[f"out{k}"], f"code{k}"),
+            f"valid{k}": int(valid),
+            f"err_at_code{k}": int(flagged),
+        }
+    out["silent_codes"] = silent
+    out["unresolved_silent"] = unresolved_silent
+    out["err_flagged"] = int(found["errout0"] > half)
+    return out
+
+
+def reset_midframe(text):
+    """rst_n low for three cycles in the middle of a conversion (DR-3).
+
+    Sample 0 was converted before the reset; samples 1 and 2 are the first two after its release.
+    The run fails on err = 1, on a code not valid when read, on valid high between the reset and
+    the first real code after it, or when the first sampling instant after the release is not
+    where a frame that starts at the expected boundary puts it. max_error_lsb is the worst code
+    after the release against the ideal code of its sampled input; error_before_lsb the same for
+    the code before the reset.
+    """
+    names = ["vin", "out", "valid"]
+    found = values(text, [f"{n}{k}" for n in names for k in range(3)]
+                   + ["err_v", "vdd_v", "trst_fall", "trst_rise", "tframe1", "tclk", "validlow", "tsamp1"])
+    half = found["vdd_v"] / 2
+    if found["err_v"] > half:
+        raise RunFailed("the controller flagged an unresolved comparator decision (err = 1): the run is void (DR-5)")
+    if found["valid0"] < half:
+        raise RunFailed("the code before the reset is not marked valid: the macro did not convert before it")
+    if found["validlow"] > half:
+        raise RunFailed("valid was high between the reset and the first real conversion after it")
+    invalid = [k for k in (1, 2) if found[f"valid{k}"] < half]
+    if invalid:
+        raise RunFailed(f"code(s) {invalid} after the reset not marked valid when read")
+    # The first sampling edge after the release: phi1e falls a few gate delays after the edge
+    # that ends cycle 9 of the first frame; a frame that started one cycle early or late is T off.
+    delay = found["tsamp1"] - (found["tframe1"] + 10 * found["tclk"])
+    if not 0 <= delay < 0.25 * found["tclk"]:
+        raise RunFailed(f"the first sampling instant after the release is {delay * 1e9:.2f} ns from cycle 10 of "
+                        "the expected first frame: the controller did not leave reset at that frame boundary")
+    got = [_integer_code(found[f"out{k}"], f"code{k}") for k in range(3)]
+    ideal = [codes.ideal_code(found[f"vin{k}"]) for k in range(3)]
+    out = {"reset_low_ns": (found["trst_rise"] - found["trst_fall"]) * 1e9,
+           "first_sample_delay_ns": delay * 1e9}
+    out |= {f"code{k}": got[k] for k in range(3)}
+    out |= {f"ideal{k}": ideal[k] for k in range(3)}
+    out["error_before_lsb"] = abs(got[0] - ideal[0])
+    out["max_error_lsb"] = max(abs(g - i) for g, i in zip(got[1:], ideal[1:]))
+    return out
+
+
 def main(argv):
-    benches = {"sine": sine, "dc_levels": dc_levels, "ripple": ripple, "startup": startup}
+    benches = {"sine": sine, "dc_levels": dc_levels, "ripple": ripple, "startup": startup,
+               "reset_midframe": reset_midframe, "transition": transition}
     if len(argv) < 2 or argv[1] not in benches:
         print(f"usage: python3 -m aub_sar.bench {{{'|'.join(benches)}}} [LOG]", file=sys.stderr)
         return 2

@@ -9,8 +9,10 @@ Track and Hold Circuit*, Sections 3.2.2 to 3.2.4): while it tracks, the OTA's er
 in a configuration that predicts the held value, so the OTA's offset and most of its finite-gain
 error cancel, and a modest folded cascode holds ten bits at 1.08 V.
 
-This is a first cut (issue 2): every analog block is transistors, the controller runs in
-ngspice's d_cosim; nothing is drawn yet.
+Every analog block is transistors and the controller runs in ngspice's d_cosim (the first cut);
+the track-and-hold core `th_core` (OTA, CMFB and network) is drawn, checked and extracted in its
+own configuration, but the macro's rows still run on the three blocks' schematics. The
+controller goes through the kit's stock OpenROAD flow.
 
 ## Block diagram
 
@@ -39,12 +41,15 @@ registered 14 cycles after its sampling edge (phi1e falling at the end of cycle 
 |---|---|
 | `spice/{bias,ota,cmfb,th_net,cdac,preamp,latch,phasegen}.spice` | the leaf blocks, one a file |
 | `spice/th.spice`, `spice/aub_sar.spice` | the parents: track-and-hold, whole macro |
+| `spice/th_core.spice`, `layout/` | the drawn core: ota, cmfb and th_net with the stability loop-break ports; its gdstk layout script (`make layout`) and `doc/th_core_layout.png` |
+| `flow/` | the controller through the kit's stock OpenROAD flow, slow and fast corners, 5 % derate (`make flow`) |
 | `rtl/sar_ctrl.sv`, `rtl/sar_ctrl_cosim.sv` | the controller and its d_cosim wrapper |
 | `benches/` | ngspice decks (and the `offset` command) for every row |
 | `python/aub_sar/` | ngspice reader, codes, FFT SNDR, transition search, worst corner, bench post-processing |
 | `tools/tables.py` | `make tables`: gm/ID, ID/W, gm/gds, fT, switch Ron, inverter delay at every corner |
 | `tools/synth_ctrl.sh`, `tools/gates_to_spice.py` | the controller on sg13g2_stdcell, as SPICE, for the power bench |
-| `signoff/` | the sign-off configuration, the locked limits, and `pending` |
+| `signoff/` | the sign-off configurations (the macro's, of kind models; th_core's, of kind analog), the locked limits, and `pending` |
+| `tests/rtl/` | the controller's Icarus self-check and its reset test (`logic_reset`) |
 | `docs/review.md`, `docs/failures.md` | the design review's findings and the design failures met |
 
 ## Results
@@ -100,12 +105,15 @@ controller misbehaved, so it is not yet the power of a converting macro.
   configuration in `signoff/`. This is the project's test command; `.ci/run` calls it.
 
 Other targets: `make tables`, `make corners` (the sine at every corner), `make mismatch` (the
-offset set, 30 fixed-seed samples at typ), `make cosim`, `make synth`, `make pending`.
+offset set, 30 fixed-seed samples at typ), `make layout` (the core's layout script, then its DRC,
+LVS, extraction and row: `signoff run signoff/th_core.toml`), `make flow`, `make cosim`,
+`make synth`, `make pending`.
 
 ## Sign-off
 
-The project needs the machine's sign-off command, `signoff` (with ngspice, Icarus Verilog, Yosys
-and the IHP SG13G2 kit under `$PDK_ROOT`). Only a run whose last line is **SIGNOFF PASS** is
+The project needs the machine's sign-off command, `signoff` (with ngspice, Icarus Verilog, Yosys,
+OpenROAD and the stock flow under `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE`, and the
+IHP SG13G2 kit under `$PDK_ROOT`). Only a run whose last line is **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
 `signoff/pending`, which CI prints, with each unmet figure and each part not built yet.
 

@@ -35,16 +35,18 @@ Each entry: symptom, cause, fix (or what is still open). Runs named are scratch 
   replaced by smooth logistic steps of each bit (exact at the rails).
 - **A B-source continuation lost its '+'.** Symptom: "unknown parameter (1.28e+02)". Cause: a
   continuation line's leading '+' is the continuation mark, not the operator. Fix: `+ + 128/...`.
-- **CI run with the bridge band: the controller ran wild (open).** Symptom: in the CI run of
-  this commit (clean clone, 2026-12-23 23:07), `sine` at typ printed no phi1e edge where one was
+- **CI run with the bridge band: the controller ran wild.** Symptom: in the CI run of
+  2026-12-23 23:07 (clean clone of 5f2bb0d), `sine` at typ printed no phi1e edge where one was
   due and code 512 in every frame, with err set at 1.64 us, inside the first frame after reset;
   at slow_cold and slow_hot err was set and the codes were unrelated to the input;
   `dc_levels` likewise. The same sine at typ had converted within 1 LSB (max_error_lsb = 1)
-  before the band was added, at reltol 1e-4, with one threshold and no rshunt. Suspected cause:
-  the band (0.3 to 0.7 vdd) makes the clock and reset X for the tens of picoseconds of each
-  edge, and Verilog takes both 0 -> X and X -> 1 as rising edges, so every clock edge clocks
-  the controller twice. Fix (not yet run): one threshold for clk, rst_n and the test pins
-  (ideal bench sources with sharp edges), the band only for the latch's comp and rdy.
+  before the band was added. Cause: the band (0.3 to 0.7 vdd) made the clock and reset X for the
+  tens of picoseconds of each edge, and Verilog takes both 0 -> X and X -> 1 as rising edges, so
+  every clock edge clocked the controller twice. Fix: two bridges in `spice/aub_sar.spice`: one
+  threshold (0.5 vdd) for clk, rst_n and the test pins (sharp bench edges), the band only for the
+  latch's comp and rdy, which the controller reads at clock edges. `sine` at typ then met the row:
+  max_error_lsb = 1 (scratch run build/runs/sine_typ, reltol 1e-4, 25 min of one thread for
+  11.2 us).
 - **fast_hot stopped on "timestep too small" at reltol 1e-4 (open).** `sine` at 2.39 us and
   `dc_levels` at 4.25 us in the same CI run; to be rerun once the bridge is mended.
 
@@ -116,16 +118,26 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
 - Fix: w = 4.45 um, l = 2 um (interpolated in ln w between the two `th_tran` runs at typ):
   cm_hold_v 0.550 V typ, 0.545 slow_cold, 0.548 slow_hot, 0.549 fast_hot (`th_tran`).
 
-## stability at slow_cold: no operating point for the ac runs (open)
-- Symptom: after the OTA and bias changes, `stability --corner slow_cold` printed its op
-  figures but the ac runs repeated the operating point, whose gmin and source stepping failed,
-  and the transient op stopped with "timestep too small" (rows not measured). With
-  `.option method=gear reltol=1e-4` each transient op succeeds but takes ~5 minutes, and the
-  run passed signoff's 30-minute limit (rows not measured). It converged at slow_cold with the
-  vbcm replica at w = 5.2 um (pm_hold 65.9 deg, dc_gain 56.1 dB).
-- Cause: not found; the bench's 1 Mohm DC paths leave the op poorly conditioned (DR-2 entry).
-- Fix: open. Candidates: nodesets for the bias block's cascode nodes and the OTA folding
-  nodes, or one op saved and reused (ac without recomputing it).
+## stability at slow_cold: no operating point for the ac runs
+- Symptom: `stability --corner slow_cold`: every operating point (the first op and each ac
+  run's) failed plain Newton, gmin stepping and source stepping; the transient op then took
+  ~5 min each, and the run passed signoff's 30-minute limit (rows not measured).
+- Cause: in the bench, not the design. With c1 = c2 = init = 0 the cmfb's Cs plates (ap, an,
+  bp, bn of each copy) had no DC path but the leakage of three off transmission gates,
+  ~1e-12 S a plate at ss -40 C (~1e-11 S typ, ~1e-9 S slow_hot; one-pair scratch deck at
+  0.55 V, order of magnitude). The track copy alone failed the same way; without its cmfb, or
+  with a cmfb without the Cs switches, it converged. Dynamic gmin stepping reached 1e-12 S and
+  failed when gmin was removed; source stepping stalled at 4.9 % supply. Second, smaller
+  cause: the first Newton step from zero drove 10 uA into each bias block's ibias node while
+  its only paths were off, which took the rppd model past its range (NaN at ibias) and sent
+  every analysis to gmin stepping, at every corner.
+- Fix (bench only): DC-only 1 Mohm paths from the Cs plates to the levels c1 gives them (vcm
+  and vbcm), as the bench's other floating nodes (DR-2); .nodeset 0.6 V on ibias and itl1 = 500
+  (plain Newton needs 150-200 iterations at slow_cold). Every op now converges by plain Newton,
+  about 2 s a corner: pm_track 87.1, pm_hold 65.9, cm_pm_track 77.9, cm_pm_hold 78.2 deg at
+  slow_cold; typ unchanged (85.3, 66.9, 76.5, 77.3); slow_hot and fast_hot within 0.002 deg of
+  the old deck (scratch runs build/helper_a/CORNER3). The paths reach the plates by the
+  flattened names xct.ap ... of cmfb's inner nets: a rename there would bring the failure back.
 
 ## Design failures: capacitor DAC, preamplifier, latch (first cut)
 
@@ -265,3 +277,54 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   level, 2.4 us at a 50 ps maximum step, on a shared machine; the run was stopped, no
   figure. Next: a coarser maximum step (the edges need ~20 ps resolution only near the
   clock edges) and a time-out on the bench (`minutes`).
+
+## Design failures: mid-frame reset and the on-transition run (DR-3, DR-5)
+
+- **A deck could not add a second reset.** Symptom: "device already exists" for a second
+  `vrst`. Cause: the fixture's `vrst` drives rst_n straight to ground. Fix: the fixture's pwl
+  takes a second pulse at `rst2_at` for `rst2_len` (default 1 s, after every run's end); the
+  `reset_midframe` deck sets both after its `.include` (ngspice keeps a .param's last value).
+- **The on-transition input does not stall the latch.** Symptom (`transition`, 0 V
+  differential): rdy rises 1.03 ns (typ), 3.02 (slow_cold), 2.12 (slow_hot), 0.83 ns (fast_hot)
+  after the MSB strobe; err stays 0, code 511 (512 once at fast_hot). Cause: the 511/512
+  transition is not at exactly 0 V (dacp - dacn +16 uV, latch input -128 uV at typ, about 0.02
+  LSB at the input), and with the input moved so that the latch input was +15 uV the decision
+  flipped and still resolved in 1.13 ns: the regeneration time constant is 60-80 ps (typ) to
+  250-270 ps (slow_cold), so the 35.7 ns half cycle is 130-500 tau. Fix: none in the circuit;
+  resolving in time is correct. The rows judge the resolve time and that no unresolved decision
+  is read as a silent code; the err path is tested on written logs (tests/test_bench.py).
+- **An unresolved decision read as X did not set err.** Symptom: in an Icarus test, rdy = X at
+  the MSB edge of a real conversion gave err = 0, valid = 1, data = x000000000. Cause:
+  `if (real_conv && !rdy)` is not taken when rdy is X, and the comparator bridge's band turns
+  a mid-level rdy into X. Fix: `rdy !== 1'b1` sets err (rtl/sar_ctrl.sv); Yosys maps it as
+  `!rdy` (184 cells, as before); the posts also fail a code that is not an integer.
+
+## Design failures: the drawn core th_core (layout script)
+
+- **Metal1 area, 176 violations (M1.d).** Cause: the gate contact pad was 0.29 x 0.26 um,
+  0.075 um2, under the 0.09 um2 minimum. Fix: 0.29 x 0.33 um.
+- **TopMetal1 notches, 6 violations (TM1.b).** Cause: capacitor sizes passed to the capacitor
+  wrapper in metres instead of um, so the top-plate straps missed the plates by 10-20 nm.
+  Fix: sizes in um.
+- **TopMetal1 width, 8 violations (TM1.a).** Cause: on the 4 um dummy plates the 1.64 um strap
+  hung over the plate's edge. Fix: plates under 4.5 um wide get the strap in their middle and
+  the bottom-plate tab at their outer edge.
+- **phi2 coupled 3.5 fF into vx in the first placement.** Cause: the small vx switches shared
+  a row with the 10 um OTA sinks, so their vx lines ran 21 um beside the phi2 gate lines of the
+  neighbouring switches, 0.5 um apart. Fix: rows of like height; 2 um around devices with a
+  sensitive terminal; a sensitive drain drawn as the source, farther from the gate's line:
+  0.55 fF, equal on both halves (extraction).
+
+## Design failures: the controller's flow
+
+- **Routing held up by one spacing violation.** Symptom: detailed routing kept one Metal3
+  spacing violation (clk pin against VDD on the right edge) for 26 iterations (144 s). Cause:
+  on the left and right edges the Metal1 rails meet the power ring through via stacks on every
+  row, and a Metal3 pin ended 0.42 um from one. Fix: pins on the top and bottom edges only:
+  routing in 33 s, 4 iterations.
+- **Extracted RC did not reach the timer.** Symptom: slack identical with RC scaled 1.0 and
+  1.11. Cause: `extract_parasitics` alone does not annotate OpenSTA. Fix: `write_spef` then
+  `read_spef`; the report fails if a loaded net has no RC (slow setup slack 4.51 -> 4.44 ns).
+- **rst_n unconstrained.** Symptom: `check_setup` warned that rst_n had no input delay. Cause:
+  it was bounded only by `set_max_delay`. Fix: input delay 0 at the mean clock arrival, the
+  5 ns bound kept, no hold check.
