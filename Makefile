@@ -11,7 +11,7 @@ PYTHON   ?= python3
 # the interpreter with KLayout's Python module (and gdstk), for the layout script
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all tables cosim synth flow layout layout_gds typ corners mismatch test pytest rtl long signoff pending clean
+.PHONY: all tables cosim synth logic_profile flow layout layout_gds typ corners mismatch test pytest rtl long signoff pending clean
 
 all: cosim
 
@@ -29,6 +29,12 @@ build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 synth: build/synth/sar_ctrl.spice
 build/synth/sar_ctrl.spice: rtl/sar_ctrl.sv tools/synth_ctrl.sh tools/gates_to_spice.py
 	bash tools/synth_ctrl.sh
+
+## The chip's logic current on the shared supply for every supply bench (benches/logic_profile.inc,
+## generated: the synthesised controller's recorded charge per clock edge plus an allowance)
+logic_profile: benches/logic_profile.inc
+benches/logic_profile.inc: tools/logic_profile.py build/synth/sar_ctrl.spice
+	$(PYTHON) tools/logic_profile.py
 
 ## The drawn track-and-hold core: the layout script (build/layout/th_core.gds, doc/th_core_layout.png)
 layout_gds: build/layout/th_core.gds
@@ -70,7 +76,7 @@ test: pytest rtl cosim synth layout_gds
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-## a long run outside CI: make long BENCH=ripple_4m7 CORNER=typ (or BENCH=sine_logic)
+## a long run outside CI: make long BENCH=ripple_4m7 CORNER=typ
 BENCH  ?= ripple_4m7
 CORNER ?= typ
 long: cosim

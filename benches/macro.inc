@@ -4,13 +4,20 @@
 * frequency, start; vripple = 0 where quiet).
 *
 * Supply network (architecture, "Benches and the rows they serve"): one supply source, 1 ohm
-* shared, then 0.5 ohm to vdda and 0.5 ohm to vddd; the same on ground. The supply ramps up in
-* 100 ns; rst_n stays low for one frame after the ramp; the controller leaves reset at the
-* rising edge 17 T (F0), a frame boundary, so frame k starts at F0 + 14 k T.
-.param T=71.4286n F0={17*T} LSB={1/1024}
+* shared, then 0.5 ohm to vdda and 0.5 ohm to vddd; the same on ground; the chip's logic draws
+* its current from vddd to vssd (benches/logic_profile.inc, generated).
+* Start (DR-12): the supply ramps from 0 V in tsup = 10 ns; rst_n is low during the ramp and
+* for three cycles after, released a quarter cycle after a rising edge (trel = 3.25 T), so the
+* operating point is the trivial all-zero one. The controller (rtl/sar_ctrl.sv) passes the
+* release through its two-flop synchroniser and starts cycle 0 at the third rising edge after
+* it: F0 = (floor(trel/T) + 3) T = 6 T, and frame k starts at F0 + 14 k T. A deck may set tsup
+* and trel after its .include (ngspice keeps the last value of a .param, and F0 follows);
+* startup keeps a 100 ns ramp and a frame of reset.
+.param T=71.4286n LSB={1/1024}
+.param tsup=10n trel={(floor(tsup/T)+3.25)*T} F0={(floor(trel/T)+3)*T}
 * Time step (DR-9): reltol 1e-4, as in the block benches. 1e-3 ran 3.2 us of the macro in half
 * the time of 1e-4 (3.3 against 6.5 min at typ, the sampled input equal within 10 uV) but
-* stopped on "timestep too small" at clock edges in sine, dc_levels and ripple (docs/failures.md).
+* stopped on "timestep too small" at clock edges in sine, dc_levels and ripple (Design failures, "Whole macro").
 * 1 Tohm from every node to ground (rshunt): the DAC's top plates and the track-and-hold's
 * islands have only off switches as DC paths (0.3 V / 1 Tohm is 0.3 pA: 0.3 uV on 1 pF a frame).
 .option reltol=1e-4 rshunt=1e12
@@ -18,7 +25,7 @@
 .include ../spice/th.spice
 .include ../spice/aub_sar.spice
 
-vsup sup1 0 pwl(0 0 100n {vdd})
+vsup sup1 0 pwl(0 0 {tsup} {vdd})
 vrip sup sup1 sin(0 {vripple/2} {fripple} {trip})
 rsh sup vsh 1
 rva vsh vdda 0.5
@@ -26,6 +33,9 @@ rvd vsh vddd 0.5
 rgs 0 gsh 1
 rga gsh vssa 0.5
 rgd gsh vssd 0.5
+* The chip's logic on the shared supply: the synthesised controller's recorded charge per clock
+* edge plus an allowance for the chip's other logic, from F0 - 2 T on (`make logic_profile`).
+.include logic_profile.inc
 
 * References and common mode from the bench, 5 ohm each; the bias current, 10 uA into ibias.
 vrp vrp_s 0 0.80
@@ -46,7 +56,7 @@ bvind vind 0 v = v(vinp) - v(vinn)
 * the last value of a .param); by default the pulse starts at 1 s, after the end of any run.
 vclk clk 0 pulse(0 {vdd} 0 50p 50p {T/2-50p} {T})
 .param rst2_at=1 rst2_len={3*T}
-vrst rst_n 0 pwl(0 0 {14.25*T} 0 {14.25*T+0.1n} {vdd} {rst2_at} {vdd} {rst2_at+0.1n} 0
+vrst rst_n 0 pwl(0 0 {trel} 0 {trel+0.1n} {vdd} {rst2_at} {vdd} {rst2_at+0.1n} 0
 + {rst2_at+rst2_len} 0 {rst2_at+rst2_len+0.1n} {vdd})
 vtst test 0 0
 vtc tc 0 0
@@ -64,3 +74,9 @@ bcode code 0 v = 512/(1+exp(-100*(v(d9)-{vdd/2}))) + 256/(1+exp(-100*(v(d8)-{vdd
 + + 2/(1+exp(-100*(v(d1)-{vdd/2}))) + 1/(1+exp(-100*(v(d0)-{vdd/2})))
 .meas tran vdd_v find v(sup) at={tend-1n}
 .meas tran err_v max v(err) from={F0} to={tend-1n}
+* The DAC's top-plate common mode vcmt from frame 1 on (its low point shows what the
+* top plates' charge does to it each frame; DR-15)
+.meas tran vcmt_min min v(xdut.vcmt) from={F0+14*T} to={tend-1n}
+.meas tran vcmt_max max v(xdut.vcmt) from={F0+14*T} to={tend-1n}
+* the simulated time in us (frames), for the run-time report (tools/sim_time.py)
+.meas tran sim_us param={tend*1e6}

@@ -13,7 +13,7 @@ at zero input plus a bisection on preamp and latch alone, summed and referred to
    top-plate switch and then the sampling switches open, code 512 on the references gives the
    residual r = v(dacp) - v(dacn) (ideally a * (Vdac(512) - 0) = 0); codes 0 and 1023 give the
    attenuation a = (v(1023) - v(0)) / (1023/1024 V).
-3. Track-and-hold + DAC frame: bias, th (with ota, cmfb, th_net) under ideal frame phases,
+3. Track-and-hold + DAC frame: bias, th (around th_core) under ideal frame phases,
    inputs at vcm = 0.55 V through 50 ohm; one reset frame, then one frame (a second frame moved
    the residual by 6 uV at typ, sample 2, so one frame has settled); cdac samples th's outputs
    with ideal samp/sampb/sampt at code 512 and the preamp as its load. In cycle 0 of the next
@@ -34,11 +34,10 @@ Exits non-zero when a simulation fails, a measure is missing, the bisection brac
 hold or a decision is unresolved (rdy low). Usage: python3 benches/offset.py [--without-th]
 (--without-th: leave the track-and-hold out and use the DAC deck's residual, stated in the
 output; the bench's cell list then needs only cdac, preamp and latch; with the T/H it also
-needs bias, ota, cmfb and th_net, and spice/th.spice is included by path).
+needs bias and th_core, and spice/th.spice is included by path).
 """
 import os
 import re
-import subprocess
 import sys
 
 LSB = 1.0 / 1024
@@ -47,33 +46,17 @@ TH_FRAMES = 1  # frames after the reset frame (2 gave a 6 uV change at typ)
 NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
-def fail(msg):
-    print(f"offset: FAIL: {msg}", file=sys.stderr)
-    sys.exit(1)
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
+from aub_sar.benchkit import COMPLEMENTS, Bench  # noqa: E402
 
-
-def env(name):
-    v = os.environ.get(name)
-    if not v:
-        fail(f"{name} is not set (run through signoff)")
-    return v
+_bench = Bench("offset")
+fail = _bench.fail
+env = _bench.env
 
 
 def run_deck(workdir, name, text):
     """Write and run one ngspice deck; return its stdout. Any error fails the bench."""
-    path = os.path.join(workdir, name + ".sp")
-    with open(path, "w") as f:
-        f.write(text)
-    try:
-        p = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True,
-                           text=True, timeout=1800)
-    except subprocess.TimeoutExpired:
-        fail(f"{name}: ngspice timed out")
-    log = p.stdout + p.stderr
-    with open(os.path.join(workdir, name + ".log"), "w") as f:
-        f.write(log)
-    if p.returncode != 0:
-        fail(f"{name}: ngspice exited with {p.returncode}; see {name}.log")
+    log = _bench.ngspice(workdir, name, text, 1800)
     # A failed DC operating point is accepted only when ngspice's transient operating point
     # then succeeds (the DAC's bottom plates and bootstrap nodes float at DC until the
     # sampling phase defines them); any other failure, error or step trouble fails the bench.
@@ -291,15 +274,7 @@ vc2r c2r 0 pulse(0 {{vdd}} {{F+T/2+0.5n}} {{tr}} {{tr}} {{T/2-1.1n}} {{T}})
 vtrk trk 0 pulse(0 1 {{F}} {{tr}} {{tr}} {{10*T-0.2n}} {{F}})
 bc1 c1 0 v = v(c1r)*v(trk)
 bc2 c2 0 v = v(c2r)*v(trk)
-bphi1eb phi1eb 0 v = {{vdd}}-v(phi1e)
-bphi1db phi1db 0 v = {{vdd}}-v(phi1d)
-bphi1b  phi1b  0 v = {{vdd}}-v(phi1)
-bphiseb phiseb 0 v = {{vdd}}-v(phise)
-bphisb  phisb  0 v = {{vdd}}-v(phis)
-bphi2b  phi2b  0 v = {{vdd}}-v(phi2)
-binitb  initb  0 v = {{vdd}}-v(init)
-bc1b c1b 0 v = {{vdd}}-v(c1)
-bc2b c2b 0 v = {{vdd}}-v(c2)
+{COMPLEMENTS}
 vsampt sampt 0 pulse(0 {{vdd}} {{F+10.5*T}} {{tr}} {{tr}} {{3*T-tr}} {{F}})
 vsamp  samp  0 pulse(0 {{vdd}} {{F+11*T+1n}} {{tr}} {{tr}} {{3*T-1n-tr}} {{F}})
 vsampb sampb 0 pulse({{vdd}} 0 {{F+11*T}} {{tr}} {{tr}} {{3*T+1n-tr}} {{F}})

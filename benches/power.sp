@@ -6,6 +6,9 @@
 * counted: the macro's controller is in d_cosim and draws nothing. Power is the average over
 * two frames after reset of the power delivered by every bench source: the supply (vdda, vddd
 * and the output buffers), both references, vcm, the bias current, and the controller's supply.
+* The fixture's logic load (benches/logic_profile.inc, the chip's logic on the shared supply) is
+* not the macro's: the supply's power on its current (vdd, the source, times its average) is
+* taken out.
 .param fin={3/(8*14*T)} amp={0.5*10**(-1/20)} tend={F0+28*T+2n} vripple=0 fripple=125k trip=0
 .include macro.inc
 .include ../build/synth/sar_ctrl.spice
@@ -18,14 +21,17 @@ xctrl clk rst_n 0 0 0 0 0 0 0 0 0 0 0 xdut.comp xdut.rdy
 + g_cn4 g_cn3 g_cn2 g_cn1 g_cn0 g_d9 g_d8 g_d7 g_d6 g_d5 g_d4 g_d3 g_d2 g_d1 g_d0
 + g_valid g_tdout g_err vddg 0 sar_ctrl_gates
 .tran 2n {tend}
-.save v(sup) i(vsup) i(vrp) i(vrn) i(vcm) v(ibias) i(vgs) v(g_valid) v(valid)
+.save v(sup) i(vsup) i(vrp) i(vrn) i(vcm) v(ibias) i(vgs) v(g_valid) v(valid) @ilogic[current]
 .meas tran p_sup avg par('-v(sup)*i(vsup)') from={F0} to={F0+28*T}
+.meas tran i_logic avg @ilogic[current] from={F0} to={F0+28*T}
+.meas tran p_logic param='vdd*i_logic'
 .meas tran p_refp avg par('-0.8*i(vrp)') from={F0} to={F0+28*T}
 .meas tran p_refn avg par('-0.3*i(vrn)') from={F0} to={F0+28*T}
 .meas tran p_vcm avg par('-0.55*i(vcm)') from={F0} to={F0+28*T}
 .meas tran p_ib avg par('10e-6*v(ibias)') from={F0} to={F0+28*T}
 .meas tran p_ctrl avg par('-vdd*i(vgs)') from={F0} to={F0+28*T}
-.meas tran analog_mw param='(p_sup+p_refp+p_refn+p_vcm+p_ib)*1e3'
+.meas tran logic_mw param='p_logic*1e3'
+.meas tran analog_mw param='(p_sup-p_logic+p_refp+p_refn+p_vcm+p_ib)*1e3'
 .meas tran ctrl_mw param='p_ctrl*1e3'
 .meas tran power_mw param='analog_mw+ctrl_mw'
 * the gate-level controller follows the macro's: both valid after the first real conversion

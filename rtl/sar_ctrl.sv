@@ -16,8 +16,13 @@
 // cycle 10 of frame n+1, 14 cycles after its sampling edge.
 //
 // Reset: rst_n low asserts reset at once (asynchronous); its release passes a two-flop
-// synchroniser. In reset: init = 1, hold = 1, every other phase enable 0, code at mid
-// scale, valid = 0, err = 0. The first cycle after reset is cycle 0 (a frame boundary).
+// synchroniser. In reset: init = 1 (the phase generator puts the track-and-hold in its hold
+// configuration from init), hold = 0 and top_en = 1: the DAC's bottom plates sit on the
+// references at mid code and its top plates at vcmt, so no plate floats and the sampling
+// switches' bootstraps charge; every other phase enable 0, code at mid scale, valid = 0,
+// err = 0. top_en falls on the first falling edge after the release, half a cycle before
+// cycle 0, as at the end of every frame. The first cycle after reset is cycle 0 (a frame
+// boundary).
 // The frame that tracks right after reset converts nothing real, so valid rises only at
 // the end of the second frame's conversion, and err is only judged in real conversions.
 //
@@ -78,7 +83,7 @@ module sar_ctrl (
       real_conv <= 1'b0;
       track     <= 1'b0;
       settle    <= 1'b0;
-      hold      <= 1'b1;
+      hold      <= 1'b0;
       comp_en   <= 1'b0;
       init      <= 1'b1;
       code_p    <= MID;
@@ -127,7 +132,7 @@ module sar_ctrl (
   // top_en on the falling edge: high from the falling edge inside cycle 10 to the
   // falling edge inside cycle 13.
   always_ff @(negedge clk or negedge rst_s)
-    if (!rst_s) top_en <= 1'b0;
+    if (!rst_s) top_en <= 1'b1;
     else        top_en <= running && (cyc >= 4'd10) && (cyc <= 4'd12);
 
   assign test_dout = 1'b0;

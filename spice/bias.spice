@@ -14,7 +14,7 @@
 .subckt bias ibias vcm ib_ota ib_pre vcmi vcmt vbcm vdda vssa
 * NMOS mirror, L = 3 um, with low-voltage cascodes (self-biased by Rsb): a plain mirror at
 * L = 1 um was +15 % and at L = 3 um still +10 % (bias bench, typ), the output drains sitting
-* ~0.25 V above the diode's (docs/failures_th.md). Here every mirror drain (n0..n3) sits at
+* ~0.25 V above the diode's (Design failures, "Bias mirror 15 % high"). Here every mirror drain (n0..n3) sits at
 * v(ibias) - Vgs(cascode) = Vgs(Mn0) + 10 uA x Rsb - Vgs(cascode) ~ 0.2 V, the same on the
 * diode side and the outputs, so channel-length modulation cancels to first order.
 * Compliance of the outputs ~ 0.2 V + Vdsat(cascode) ~ 0.3 V (the consumers' PMOS diodes

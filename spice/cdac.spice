@@ -74,13 +74,14 @@ XC2 lt bot2 cdac_c4
 XC1 lt bot1 cdac_c2
 XC0 lt bot0 cdac_cu
 XCD lt botd cdac_cu
-* Estimated plate and wire parasitics until drawn (DR-11); the model reads these lines:
-* Cpar_top top vssa 25f      (estimated, until drawn: top-plate routing of the MSB array and
-*                             the bridge's bottom plate, ~10 % of 26 fF)
-* Cpar_bridge lt vssa 5f     (estimated, until drawn: bridge's top plate and the lt routing;
-*                             5 fF / 0.8 pF scales the LSB sub-array by -0.6 %, ~0.2 LSB at
-*                             the 31/32-LSB steps)
-* Cpar_bot bot9 vssa 40f     (estimated, until drawn: MIM bottom plate to substrate, ~10 % of C)
+* Estimated plate and wire parasitics until drawn (DR-11), live; the model reads these lines:
+* top: MSB array's top-plate routing and the bridge's bottom plate, ~10 % of 26 fF
+Cpar_top top vssa 25f
+* lt: bridge's top plate and the lt routing; 5 fF / 0.8 pF scales the LSB sub-array by -0.6 %,
+* ~0.2 LSB at the 31/32-LSB steps
+Cpar_bridge lt vssa 5f
+* MSB bottom plate to substrate, ~10 % of C (driven node: costs switching charge only)
+Cpar_bot bot9 vssa 40f
 * Top-plate switches: plain NMOS at vcmt (~0.30 V), gate at vdda -> Vgs >= 0.78 V at slow_cold
 * (DR-4). Sampling time constant through 2 um: ~3 kohm * 0.8 pF ~ 2.4 ns at slow_cold
 * (estimate, not from make tables yet), against 28 ns for 0.25 LSB in 210 ns.
@@ -128,7 +129,8 @@ XMBI  cbm g    vin  vssa sg13_lv_nmos w=1u l=0.13u ng=1
 XMBM  cbm sn   vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 XMBK  g   vdda gk   vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMBG  gk  sn   vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-* Cpar_g g vssa 10f  (estimated, until drawn: gate routing of the sampling switches)
+* gate routing of the sampling switches (estimate, until drawn)
+Cpar_g g vssa 10f
 .ends cdac_half
 
 * Bottom-plate switching of one capacitor: sampling NMOS (gate g, bootstrapped), reference
@@ -149,7 +151,7 @@ XGN2 pn bit   vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 * So in every code change the bottom plates that go up move first and those that go down
 * follow, and the top plate stays within the range of its settled levels. With equal
 * timing the NMOS (faster at fast_hot) pulled bottom plates down first: the top plate dipped
-* to -0.013 V at fast_hot, below vssa (bench cdac_tran, docs/failures_comp.md).
+* to -0.013 V at fast_hot, below vssa (bench cdac_tran; Design failures, "Top plate below vssa at fast_hot").
 XHP1 ng sbn  hp   vdda sg13_lv_pmos w=0.3u l=0.5u ng=1
 XHP2 hp bit  vdda vdda sg13_lv_pmos w=0.3u l=0.5u ng=1
 XHN1 ng sbn  vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1

@@ -49,5 +49,5 @@ XN14 outp init vcm vssa sg13_lv_nmos w=8u l=0.13u ng=2
 XP14 outp initb vcm vdda sg13_lv_pmos w=16u l=0.13u ng=4
 XN15 outn init vcm vssa sg13_lv_nmos w=8u l=0.13u ng=2
 XP15 outn initb vcm vdda sg13_lv_pmos w=16u l=0.13u ng=4
-* Cpar_cmfb cmfb vssa 20f  (estimated wiring to the OTA's Mcm gates, until drawn)
+* Wire loads: from the extraction of the drawn core (th_core); no estimates here.
 .ends cmfb

@@ -59,8 +59,8 @@ XMYP2 rdy s2b vdda vdda sg13_lv_pmos w=0.75u l=0.13u ng=1
 XMYN1 rdy s1b nr   vssa sg13_lv_nmos w=1u l=0.13u ng=1
 XMYN2 nr  s2b vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 * Estimated wire loads until drawn (DR-11):
-* Cpar_o1 o1 vssa 2f  (estimated, until drawn)
-* Cpar_o2 o2 vssa 2f  (estimated, until drawn)
-* Cpar_x1 x1 vssa 2f  (estimated, until drawn)
-* Cpar_x2 x2 vssa 2f  (estimated, until drawn)
+Cpar_o1 o1 vssa 2f  $ estimated, until drawn
+Cpar_o2 o2 vssa 2f  $ estimated, until drawn
+Cpar_x1 x1 vssa 2f  $ estimated, until drawn
+Cpar_x2 x2 vssa 2f  $ estimated, until drawn
 .ends latch

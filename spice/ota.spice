@@ -5,12 +5,12 @@
 * Sizes from the project's tables (build/tables/summary.txt, typ and slow_cold rows).
 * Currents (typ, nominal): tail 80 uA, each sink 60 uA (40 input + 20 output branch),
 * bias branches Mpb1, Mpb2, Mnbp 3 x 10 uA, plus the 10 uA of ib through Mpb: 160 uA
-* nominal; 159 uA measured at typ, 150-168 uA over the corners (stability bench,
-* i_ota_track_ua), budget 250 uA.
+* nominal; 159 uA measured at typ, 150-168 uA over the corners (the stability bench's deck
+* form before DR-13, i_ota_track_ua), budget 250 uA.
 * DC gain: the NMOS folding side sets it (Rout ~ gm_c ro_c (ro_sink || ro_in)). At L = 1 um
 * sinks and cascodes and L = 0.3 um inputs it was 48.2 dB at slow_hot; L = 2 um sinks and
 * cascodes and L = 0.5 um inputs (same W/L) give 52.2 dB at slow_hot in the open-loop trial
-* deck (build/scratch_th2/ol_try.sp, 1.5 pF per side); see docs/failures_th.md.
+* deck (build/scratch_th2/ol_try.sp, 1.5 pF per side); see Design failures, "OTA DC gain 44 dB".
 .subckt ota inp inn outp outn cmfb ib vdda vssa
 * --- bias ---
 * PMOS diode, 10 uA, L = 0.5 um, gm/ID ~ 14 (L=0.5u: ID/W ~ 1.7 A/m at typ)
@@ -55,6 +55,5 @@ XMl1 p1 ib vdda vdda sg13_lv_pmos w=12u l=0.5u ng=2
 XMl2 p2 ib vdda vdda sg13_lv_pmos w=12u l=0.5u ng=2
 XMpc1 outn vbpc p1 vdda sg13_lv_pmos w=20u l=0.5u ng=4
 XMpc2 outp vbpc p2 vdda sg13_lv_pmos w=20u l=0.5u ng=4
-* Cpar_f f1 vssa 40f  (estimated wiring at the folding nodes, until drawn)
-* Cpar_out outp vssa 20f  (estimated wiring, until drawn)
+* Wire loads: from the extraction of the drawn core (th_core); no estimates here.
 .ends ota

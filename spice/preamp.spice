@@ -17,7 +17,7 @@ XMB   ib ib vdda vdda sg13_lv_pmos w=2u l=1u ng=1
 * Tail: 1:4 copy of the diode -> 40 uA (20 uA per side). Ratio accuracy is not critical
 * (it sets gain and the output common mode, not offset), so one device with 4 fingers of the
 * diode's 2 um. 1:10 (50 uA per side) gave gain 5.97 at slow_hot and 5.26 at fast_hot: at that
-* density the pair sits in moderate inversion; a quarter of it raises gm/ID (docs/failures_comp.md).
+* density the pair sits in moderate inversion; a quarter of it raises gm/ID (Design failures, "Preamp gain 3.3 instead of >= 6").
 XMT   tail ib vdda vdda sg13_lv_pmos w=8u l=1u ng=4
 * Input pair: W*L = 56 um * 0.25 um = 14 um2 each (DR-10 asks >= 8 um2), separate instances so
 * each draws its own mismatch: 2.2 mV*um / sqrt(14 um2) * sqrt(2) = 0.83 mV sigma at the input.
@@ -41,7 +41,7 @@ XM2   outp inn tail vdda sg13_lv_pmos w=56u l=0.25u ng=8
 XRL1  outn vssa vssa rppd w=2u l=190u
 XRL2  outp vssa vssa rppd w=2u l=190u
 * Estimated wire loads until drawn (DR-11):
-* Cpar_outp outp vssa 5f  (estimated, until drawn)
-* Cpar_outn outn vssa 5f  (estimated, until drawn)
-* Cpar_tail tail vssa 10f (estimated, until drawn)
+Cpar_outp outp vssa 5f  $ estimated, until drawn
+Cpar_outn outn vssa 5f  $ estimated, until drawn
+Cpar_tail tail vssa 10f  $ estimated, until drawn
 .ends preamp

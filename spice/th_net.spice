@@ -42,7 +42,7 @@ XMin cb g src vssa sg13_lv_nmos w=2u l=0.13u
 XMgc g vdda gm vssa sg13_lv_nmos w=1u l=0.13u
 XMgd gm phib vssa vssa sg13_lv_nmos w=1u l=0.13u
 XMs drn g src vssa sg13_lv_nmos w={w} l=0.13u
-* Cpar_ct ct vssa 5f  (estimated wiring, until drawn)
+* Wire loads: from the extraction of the drawn core (th_core); no estimates here.
 .ends th_net_bsw
 
 .subckt th_net vinp vinn outp outn vxp vxn vcmi phi1 phi1b phi1e phi1eb phi1d phi1db
@@ -78,11 +78,7 @@ XMfcp cfxp phi2 vcmi vssa sg13_lv_nmos w=2u l=0.13u
 * reset: vx and eb to vcmi (init), 2 um
 XMrxp vxp init vcmi vssa sg13_lv_nmos w=2u l=0.13u
 XMrep ebp init vcmi vssa sg13_lv_nmos w=2u l=0.13u
-* Cpar_a   ap   vssa 40f  (Ch bottom plate to substrate ~2 % and switch wiring, until drawn)
-* Cpar_hb  hbp  vssa 10f  (estimated wiring, until drawn)
-* Cpar_eb  ebp  vssa 40f  (Ce bottom plate ~2 %, until drawn)
-* Cpar_vx  vxp  vssa 30f  (estimated wiring to the OTA gate, until drawn)
-* Cpar_cfa cfap vssa 10f  (Cf bottom plate and wiring, until drawn)
+* Wire loads: from the extraction of the drawn core (th_core); no estimates here.
 * ---------------- half n ----------------
 XChn hbn an cap_cmim w=36.5u l=36.5u
 XCen vxn ebn cap_cmim w=36.5u l=36.5u
@@ -101,9 +97,5 @@ XMfxn cfxn phise vxn vssa sg13_lv_nmos w=2u l=0.13u
 XMfcn cfxn phi2 vcmi vssa sg13_lv_nmos w=2u l=0.13u
 XMrxn vxn init vcmi vssa sg13_lv_nmos w=2u l=0.13u
 XMren ebn init vcmi vssa sg13_lv_nmos w=2u l=0.13u
-* Cpar_a   an   vssa 40f  (as half p, until drawn)
-* Cpar_hb  hbn  vssa 10f
-* Cpar_eb  ebn  vssa 40f
-* Cpar_vx  vxn  vssa 30f
-* Cpar_cfa cfan vssa 10f
+* Wire loads: from the extraction of the drawn core (th_core); no estimates here.
 .ends th_net

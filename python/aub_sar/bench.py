@@ -207,6 +207,14 @@ def reset_midframe(text):
     return out
 
 
+def _vcmt(text):
+    """vcmt's lowest and highest level from the first frame on, in mV, where the deck measured them."""
+    if "vcmt_min" not in text:
+        return {}
+    found = values(text, ["vcmt_min", "vcmt_max"])
+    return {"vcmt_min_mv": found["vcmt_min"] * 1e3, "vcmt_max_mv": found["vcmt_max"] * 1e3}
+
+
 def main(argv):
     benches = {"sine": sine, "dc_levels": dc_levels, "ripple": ripple, "startup": startup,
                "reset_midframe": reset_midframe, "transition": transition}
@@ -214,10 +222,12 @@ def main(argv):
         print(f"usage: python3 -m aub_sar.bench {{{'|'.join(benches)}}} [LOG]", file=sys.stderr)
         return 2
     try:
-        figures = benches[argv[1]](_log(argv))
+        text = _log(argv)
+        figures = benches[argv[1]](text)
     except Exception as error:  # every failure to read or judge the run fails the post, loudly
         print(f"{argv[1]}: the run failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+    figures |= _vcmt(text)
     for name, value in figures.items():
         print(f"{name} = {value}")
     return 0

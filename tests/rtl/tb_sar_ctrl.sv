@@ -91,7 +91,10 @@ module tb_sar_ctrl;
                    test_dout, err}), "unknown output");
     end
     if (cyc < 0) begin
-      check(init && hold && !track && !settle && !comp_en && !top_en, "reset phases");
+      check(init && !hold && !track && !settle && !comp_en, "reset phases");
+      // the DAC's top plates stay at vcmt while rst_n is low (top_en falls half a cycle
+      // after the release, before cycle 0)
+      if (!rst_n) check(top_en, "top_en high in reset");
       check(code_p == 10'b1000000000 && code_n == ~code_p, "reset code mid scale");
       check(!valid, "valid low in reset");
     end else begin
@@ -148,7 +151,7 @@ module tb_sar_ctrl;
     // Reset in mid-frame (cycle 6).
     wait (cyc == 6);
     #20 rst_n = 1'b0;
-    #3 check(init && hold && !track && !comp_en && !valid, "asynchronous reset in mid-frame");
+    #3 check(init && !hold && top_en && !track && !comp_en && !valid, "asynchronous reset in mid-frame");
     repeat (5) @(posedge clk);
     #11 rst_n = 1'b1;
     repeat (50 * 14) @(posedge clk);

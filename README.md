@@ -9,10 +9,12 @@ Track and Hold Circuit*, Sections 3.2.2 to 3.2.4): while it tracks, the OTA's er
 in a configuration that predicts the held value, so the OTA's offset and most of its finite-gain
 error cancel, and a modest folded cascode holds ten bits at 1.08 V.
 
-Every analog block is transistors and the controller runs in ngspice's d_cosim (the first cut);
-the track-and-hold core `th_core` (OTA, CMFB and network) is drawn, checked and extracted in its
-own configuration, but the macro's rows still run on the three blocks' schematics. The
-controller goes through the kit's stock OpenROAD flow.
+Every analog block is transistors and the controller runs in ngspice's d_cosim. The
+track-and-hold core `th_core` (OTA, CMFB and network) is drawn by a layout script, checked
+(DRC, LVS) and extracted; every row of the macro runs on that extraction, and the undrawn
+blocks carry estimated wire loads. The controller goes through the kit's stock OpenROAD flow.
+
+![th_core layout](doc/th_core_layout.png)
 
 ## Block diagram
 
@@ -50,7 +52,7 @@ registered 14 cycles after its sampling edge (phi1e falling at the end of cycle 
 | `tools/synth_ctrl.sh`, `tools/gates_to_spice.py` | the controller on sg13g2_stdcell, as SPICE, for the power bench |
 | `signoff/` | the sign-off configurations (the macro's, of kind models; th_core's, of kind analog), the locked limits, and `pending` |
 | `tests/rtl/` | the controller's Icarus self-check and its reset test (`logic_reset`) |
-| `docs/review.md`, `docs/failures.md` | the design review's findings and the design failures met |
+| `doc/design_review.rst`, `doc/failures.md` | the design review table (every finding, its test or run and result) and the design failures met |
 
 ## Results
 

@@ -47,8 +47,8 @@ Each entry: symptom, cause, fix (or what is still open). Runs named are scratch 
   latch's comp and rdy, which the controller reads at clock edges. `sine` at typ then met the row:
   max_error_lsb = 1 (scratch run build/runs/sine_typ, reltol 1e-4, 25 min of one thread for
   11.2 us).
-- **fast_hot stopped on "timestep too small" at reltol 1e-4 (open).** `sine` at 2.39 us and
-  `dc_levels` at 4.25 us in the same CI run; to be rerun once the bridge is mended.
+- **fast_hot stopped on "timestep too small" at reltol 1e-4 (open).** See "The macro at
+  fast_hot" below.
 
 ## Design failures: bias, OTA, CMFB, track-and-hold (first cut)
 
@@ -328,3 +328,62 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
 - **rst_n unconstrained.** Symptom: `check_setup` warned that rst_n had no input delay. Cause:
   it was bounded only by `set_max_delay`. Fix: input delay 0 at the mean clock arrival, the
   5 ns bound kept, no hold check.
+
+## Design failures: the macro on the drawn core (corners and the drawn core)
+
+- **The DAC floated during reset (DR-15).** Symptom (a review waveform at typ): with rst_n low
+  sampt was low, the top plates drooped from 0.48 to 0 V, the fill frame's conversion drove them
+  to -0.27 V (the top-plate switches' junctions forward-biased) and the next sampt pulled vcmt
+  from 0.30 to 0.10 V; vcmt needed about 1 us to return. Cause: the controller's reset state
+  cleared top_en with the other phase enables. First fix: top_en high in reset. Then (`startup`
+  at typ, waveform of its run.sp rerun by hand, build/runs/st_w): the top plates sat at vcmt
+  through reset, but at the release both fell 0.44 V together (0.275 to -0.16 V) and the next
+  sampt still pulled vcmt to 0.088 V (vcmt_min_mv 88 at typ, sim run build/runs/st_typ). Cause:
+  hold, and so samp, was high through reset, so the bottom-plate switches' bootstraps (charged
+  while samp is low) were never charged, and the bottom plates did not follow the
+  track-and-hold's outputs. Fix: hold = 0 in reset (the phase generator takes the
+  track-and-hold's hold configuration from init), top_en = 1: the bottom plates sit on the
+  references at mid code, the top plates at vcmt, the bootstraps charge; top_en falls half a
+  cycle before cycle 0, as at the end of every frame. The Icarus self-check tests both
+  (45021 passed, 0 failed).
+- **The estimated wire loads were comments.** Every `* Cpar_...` line was commented out, so no
+  estimated parasitic was simulated. Fix: live capacitors in the undrawn blocks (cdac, preamp,
+  latch) and on th's output wiring to the DAC; the drawn core's own estimates are gone, replaced
+  by its extraction, which every macro row now simulates (th_core with its layout key in the
+  macro's configuration).
+- **The macro at fast_hot: "timestep too small ... cause unrecorded" 1-7 ns after clock edges
+  (open).** Symptom: `sine` stopped at fast_hot, reltol 1e-4, at 2.537 us (1.65 ns after a
+  falling edge), and at typ with reltol 1e-3 at 2.5019 us (1.9 ns after a rising edge), both
+  with a last step of 2.5e-21 s (delmin / 8: the step cut for non-convergence down to delmin,
+  failing there too). Evidence (scratch decks made from the runs' run.sp, every node saved near
+  the stop): the accepted steps had grown to 0.14-0.21 ns while the fastest node was the last
+  24 fF node of a phasegen delay cell (pg_dly) ramping at 1.2-1.4 V/ns into its minimum-length
+  output inverter's threshold (typ: xdc2.n3 at 0.83 V; fast_hot: xdc1.n3 at 0.88 V, c1ok leaving
+  0 V); at the final failure every rppd resistor of the macro warned that its voltage exceeded
+  the model's vmax, i.e. the Newton iterates had run away. Not the cause: the code decoder's B
+  source (made linear: same stop), the iteration limit (itl4 = 100: the same iterations and
+  stop), cap_cmim's series resistors (removed: the stop moved to 2.2175 us, at other delay
+  cells). Cause, as far as found: a slow linear ramp has almost no truncation error, so the step
+  grows to 0.15-0.3 ns, and the next step spans the flip of the output inverter and of the gates
+  and 0.5 pF drivers after it and does not converge, nor do smaller steps from that point (why
+  the retries fail was not found). Attempts, none adopted:
+  1. a 0.25 ns maximum step (all macro decks): the first cut's fast_hot sine ran through; on the
+     drawn core with live wire loads it stopped at 5.75 us (sim run build/runs/sine_fast_hot),
+     and it cost 25 % at typ (4.2 us of sine: 848 against 680 s, codes and sampled inputs equal
+     within 0.1 uV);
+  2. a seven-stage delay cell of 8 fF stages (phasegen rows met at every corner, gaps 20-25 %
+     longer): the whole fast_hot sine ran through at reltol 1e-3 (codes 80 715 656 104 942 308
+     367 917), but typ stopped at 10.0036 us, slow_cold at 3.0068 us and slow_hot at 1.2198 us,
+     and fast_hot at reltol 1e-4 at 2.7857 us, on a rising clock edge (the first step after the
+     edge's breakpoint, after 2 ns steps through a quiet stretch);
+  3. a tapered delay cell (24 fF stages, then 6 fF long-channel, 1.5 fF minimum-length, then
+     the output inverter): through at typ to 2.6 us and slow_hot to 3.6 us at reltol 1e-3, but
+     slow_cold stopped at 1.9315 us after steps of 248, 238 and 328 ps (the same deck saving
+     every node went through: the stop depends on the exact step sequence), and fast_hot at
+     reltol 1e-4 at 2.7857 us.
+  Where the time goes (typ, reltol 1e-4): 396 accepted points a clock cycle, 26 % of points
+  rejected, 3.6 Newton iterations a point, 77-80 % of the time in device evaluation at 7-10 ms
+  an iteration (3577 equations); 60 % of the points fall in the 6 ns after each clock edge.
+  T_f <= 0.6 min a frame would need about 50 points a cycle at this cost. Next: a step bound
+  only in the few ns after each clock edge, or a delay whose output edge the step control sees
+  coming, checked by whole runs at all four corners.
