@@ -11,7 +11,7 @@ PYTHON   ?= python3
 # the interpreter with KLayout's Python module (and gdstk), for the layout script
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all tables cosim synth logic_profile flow layout layout_gds typ corners mismatch test pytest rtl long signoff pending clean
+.PHONY: all tables cosim synth logic_profile flow layout layout_gds typ corners mismatch test pytest rtl long crossings signoff pending clean
 
 all: cosim
 
@@ -70,10 +70,15 @@ flow:
 	sh flow/run.sh
 
 ## pytest and the controller's Icarus bench, then `signoff run` whole on each configuration in signoff/
+## (the configurations run side by side, each into its own log, printed whole when all have ended)
 test: pytest rtl cosim synth layout_gds
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/test; pids=""; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/test/$$name.log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; status=0; for p in $$pids; do \
+	  pid=$${p%%:*}; config=$${p#*:}; name=$$(basename $$config .toml); \
+	  wait $$pid || status=1; \
+	  echo "== signoff run $$config"; cat build/test/$$name.log; \
 	done; exit $$status
 
 ## a long run outside CI: make long BENCH=ripple_4m7 CORNER=typ
@@ -81,6 +86,11 @@ BENCH  ?= ripple_4m7
 CORNER ?= typ
 long: cosim
 	signoff sim long/aub_predictive_sar_long.toml $(BENCH) --corner $(CORNER) --out build/long/$(BENCH)
+
+## the blocks' short benches at the crossings of the ranges outside the lock's corners (long/crossings.toml)
+CROSSINGS := ff_lowv_hot,ff_passives_wcs,ss_passives_bcs,ss_passives_bcs_hot
+crossings: layout_gds
+	signoff sim long/crossings.toml bias phasegen comparator stability --corner $(CROSSINGS) --out build/crossings
 
 pending:
 	@echo "== signoff/pending (unmet figures and parts not built yet)"; cat signoff/pending

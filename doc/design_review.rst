@@ -29,7 +29,7 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
      - high
      - ``bias`` mirrors ibias into separate branches and makes vcmi, vcmt and vbcm, decoupled.
      - ``bias`` bench at every corner: rows bias_i_ota, bias_i_pre, bias_vcmi, bias_vcmt.
-     - RESULT_DR1
+     - Met at every corner (CI run of 2026-12-24 07:40): branches 10.03-10.23 uA, vcmi and vcmt 0.283-0.336 V; and at the four crossings of *Crossings of the ranges* (vcmi 0.346 V at ff with the passives at wcs).
    * - DR-2
      - Floating DC nodes (vx, the Ch-Ce node, the CMFB node) break .op, .ac and .noise.
      - high
@@ -37,7 +37,7 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
        margins. 1 Mohm, not the plan's 1 Tohm: with 1 Tohm, 1 Gohm or 10 Mohm the leakage of
        the off switches set the operating point (listed: ``dr2_tohm_paths``).
      - ``stability`` at every corner (its printed operating point).
-     - RESULT_DR2
+     - Every operating point converges at every corner on the extraction (CI run of 2026-12-24 07:40): output common mode in hold 0.548-0.551 V, vx at vcmi. Open: 1 Mohm paths, not 1 Tohm (listed ``dr2_tohm_paths``).
    * - DR-3
      - No initial state at power-up and after reset.
      - high
@@ -46,14 +46,14 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
      - ``startup`` and ``reset_midframe`` (rst_n low for three cycles in cycle 5 of a
        conversion) on the whole macro, every corner; the controller's Icarus self-check and
        reset test (``logic_reset``).
-     - RESULT_DR3
+     - startup 2.96 us at every corner; reset_midframe 1, 0, 1 LSB at typ, slow_cold, slow_hot, and no value at fast_hot (the run stops, listed) (CI run of 2026-12-24 07:40); Icarus self-check 45021 passed, 0 failed; logic_reset 0 unknown outputs.
    * - DR-4
      - Mid-rail transmission gates barely conduct at slow_cold.
      - high
      - Every signal switch is an NMOS with a bootstrapped gate; fixed-level switches at ~0.3 V.
      - ``make tables`` (switch Ron against source voltage, every corner); ``sine`` and
        ``dc_levels`` at slow_cold.
-     - RESULT_DR4
+     - sine 2 LSB and dc_levels 1 LSB at slow_cold (CI run of 2026-12-24 07:40); switch tables at every corner (``make tables``).
    * - DR-5
      - Reference on a transition: an unresolved decision read as a code.
      - high
@@ -61,7 +61,7 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
        unknown at the registering edge) fail the run.
      - ``dc_levels``; ``transition`` (input held on the 511/512 transition, rows
        transition_resolve and transition_silent); the posts' tests on logs with err = 1.
-     - RESULT_DR5
+     - dc_levels 1 LSB at typ, slow_cold, slow_hot, 3 LSB at fast_hot (listed); the comparator's resolve time 0.74-2.70 ns against 35.7 ns (CI run of 2026-12-24 07:40). Open: ``transition`` gave no value at any corner (its premise of 0 V at the pins does not hold on the drawn core; listed), so err on an unresolved decision is shown only by the posts' tests on written logs and the controller's X case.
    * - DR-6
      - Latency and sampling instant: codes paired with the wrong input.
      - high
@@ -69,32 +69,32 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
        delays set.
      - ``sine`` (each code against the input at its measured phi1e edge); ``phasegen``
        clk_to_phi1e_ns.
-     - RESULT_DR6
+     - sine within 2 LSB (typ, slow_cold, slow_hot) and 3 LSB (fast_hot) of the input at each measured phi1e edge; clk_to_phi1e 0.66-1.01 ns (CI run of 2026-12-24 07:40).
    * - DR-7
      - DAC sampling unordered against the end of hold.
      - medium
      - sampt falls on the falling clock inside cycle 13; samp, phi2 and phi1 on the next
        rising edge.
      - ``phasegen`` rows (pg_sampt_samp and the gaps), every corner.
-     - RESULT_DR7
+     - sampt before samp 35.76-35.80 ns, every gap >= 1.84 ns, every corner (CI run of 2026-12-24 07:40).
    * - DR-8
      - CMFB refreshed once a frame: start-up too slow.
      - medium
      - c1/c2 refresh every clock in track; preset in reset.
      - ``startup``; ``phasegen`` (gap_c1_c2_ns, no c1/c2 pulse in settle, hold or reset).
-     - RESULT_DR8
+     - startup 2.96 us at every corner; c1/c2 gap >= 1.85 ns (CI run of 2026-12-24 07:40).
    * - DR-9
      - No simulation-time budget.
      - medium
      - A budget in frames per landing; T_f measured (see DR-14).
      - CI log (``tools/sim_time.py``: frames and T_f of each whole-macro run).
-     - RESULT_DR9
+     - 181 frames of the whole macro, T_f 2.4-3.1 min a frame, 85 min in all on 8 cores (CI run of 2026-12-24 07:40; README, "Simulation time").
    * - DR-10
      - Offset budget underestimated.
      - medium
      - PMOS preamp pair of >= 8 um2, latch pair >= 1 um2, preamp gain >= 6.
      - ``offset``, 30 fixed-seed samples at typ.
-     - RESULT_DR10
+     - 3 sigma -3.81 / +3.91 LSB against +-10, met, on the extracted core (CI run of 2026-12-24 07:40).
    * - DR-11
      - Noise and parasitics underestimated; an undrawn DAC has no bridge parasitic.
      - low
@@ -102,26 +102,36 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
        (``Cpar_...`` in cdac, preamp, latch and th's output wiring); the drawn core's come from
        its extraction. The noise table feeds the model (not built yet).
      - Every whole-macro run (the extracted core and the live estimates).
-     - RESULT_DR11
+     - Every macro row of the CI run of 2026-12-24 07:40 ran on the extraction and the live estimates. The model that reads the DAC's estimates is not built yet (listed ``model``).
    * - DR-12
      - Starting with the supply up brings back the slow_cold operating-point failure.
      - high
-     - RESULT_DR12_FIX
+     - A 10 ns ramp from 0 V with rst_n low through it and for three cycles after
+       (released at 3.25 T); F0 = 6 T follows from the release and the controller's two-flop
+       synchroniser; the references and the bias current are DC from t = 0. ``startup`` keeps
+       its 100 ns ramp and a frame of reset.
      - ``sine``, ``dc_levels``, ``ripple`` at slow_cold.
-     - RESULT_DR12
+     - sine 2, dc_levels 1, ripple 0 LSB at slow_cold, each run to its end from the 10 ns start (CI run of 2026-12-24 07:40).
    * - DR-13
      - The loops cannot be measured on the drawn core as planned (vx and cmfb inner nets;
        bootstrap capacitors open in an operating point).
      - high
-     - ``th_core`` brings out loop-break ports that ``th`` joins; RESULT_DR13_FIX
-     - ``stability`` at every corner; RESULT_DR13_RUN
-     - RESULT_DR13
+     - ``th_core`` brings out loop-break ports that ``th`` joins; ``stability`` is a command bench (``benches/stability.py``): a transient of the
+       core gives the bootstrap capacitors' voltages, held as DC sources in a flat copy of the
+       netlist, with the DC paths by net name and one operating point per configuration; a
+       charge step in mid-hold cross-checks the hold margin.
+     - ``stability`` at every corner; on the extraction in the macro's configuration (judged) and in
+       ``signoff/th_core.toml`` (printed).
+     - On the extraction, every corner (CI run of 2026-12-24 07:40): pm_track 84.1-86.0, pm_hold 67.8-69.1, cm_pm_track 77.9-79.4, cm_pm_hold 79.1-80.6 deg, all met; the charge step's two-pole estimate of pm_hold 69.3-71.2 deg (overshoot 0.9-1.9 %); met also at the four crossings.
    * - DR-14
      - The CI budget fails on a 2-core machine (T_f 2.4 min per frame).
      - high
-     - RESULT_DR14_FIX
+     - The budget is counted in frames; CI prints each whole-macro run's frames and
+       T_f (``tools/sim_time.py``). reltol 1e-3, a maximum step and two delay cells were tried
+       (*Design failures*, "The macro at fast_hot"); none reached 0.6 min a frame at every
+       corner. The stretch ``ripple_4m7`` stays outside CI.
      - CI log: frames and T_f of each whole-macro run, CI's total time.
-     - RESULT_DR14
+     - Not met: T_f 2.4-3.1 min a frame at every corner; CI 85 min on 8 cores, over 120 on 2 (CI run of 2026-12-24 07:40; listed ``ci_time_budget``).
    * - DR-15
      - The DAC floats during reset: its top plates droop, then pull vcmt 0.2 V low.
      - high
@@ -130,7 +140,7 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
        every frame); the Icarus self-check tests top_en in reset.
      - ``startup`` and ``reset_midframe`` on the macro, every corner: vcmt's lowest and highest
        level from the first frame on (vcmt_min_mv, vcmt_max_mv).
-     - RESULT_DR15
+     - vcmt from frame 1 on stays between 249 and 421 mV in every run (startup 271-318 mV at its lowest, against 88 mV before the fix, sim run build/runs/st_typ); the rows it serves are met (CI run of 2026-12-24 07:40). Open: how much of vcmt's movement is the top plates' charge and how much the logic's supply bounce is not separated.
    * - Case 1
      - The SNDR model has no input for dynamic distortion or OTA noise.
      - high
@@ -141,9 +151,13 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
    * - Case 2
      - The shared supply carried almost no logic current.
      - medium
-     - RESULT_C2_FIX
-     - RESULT_C2_RUN
-     - RESULT_C2
+     - ``tools/logic_profile.py`` records the synthesised controller's charge per clock
+       edge at transistor level, adds 15 pC (rising) and 5 pC (falling) for the chip's other
+       logic, scaled per frame by a seeded factor in 0.5 to 1.5, and writes
+       ``benches/logic_profile.inc`` (generated), which every whole-macro bench includes.
+     - ``sine``, ``dc_levels``, ``ripple``, ``startup``, ``reset_midframe``,
+       ``transition`` and ``power`` (the logic's own power taken out), every corner of each row.
+     - With the logic's current on the shared supply (CI run of 2026-12-24 07:40): sine 2, 2, 2, 3 LSB; dc_levels 1, 1, 1, 3 LSB (fast_hot listed); ripple 0 LSB (fast_hot stops, listed); startup 2.96 us; power 0.315 mW at typ with the logic's 0.408 mW taken out.
    * - Case 3
      - No assembled track-and-hold core is drawn.
      - high
@@ -151,7 +165,7 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
        every macro row runs on its extraction.
      - ``signoff run signoff/th_core.toml`` (DRC, LVS, extraction, th_core_cm_hold); the
        macro's configuration (th_core with its layout key).
-     - RESULT_C3
+     - th_core: SIGNOFF PASS (DRC 0, LVS match, 34122 um2, th_core_cm_hold 0.547-0.554 V, the planted layout fault caught by LVS); every macro row on its extraction (CI run of 2026-12-24 07:40).
    * - Case 4
      - Ripple cancels between identical halves.
      - medium
@@ -164,4 +178,4 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
      - medium
      - valid stays low until the first sample taken after reset is converted.
      - The controller's Icarus self-check; ``startup`` at +0.40 V.
-     - RESULT_C5
+     - Icarus self-check 45021 passed, 0 failed; startup's first valid code within 2 LSB of +0.40 V at every corner (CI run of 2026-12-24 07:40).

@@ -387,3 +387,13 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   T_f <= 0.6 min a frame would need about 50 points a cycle at this cost. Next: a step bound
   only in the few ns after each clock edge, or a delay whose output edge the step control sees
   coming, checked by whole runs at all four corners.
+- **The on-transition input on the drawn core (open).** Symptom: in the CI run of 2026-12-24
+  07:40, `transition` gave no value at any corner: its post refused each run because the input
+  sampled at the pins (both sources at 0.55 V through 50 ohm) was -0.066 LSB (typ), -0.023
+  (slow_cold) and -0.022 LSB (slow_hot) from 0 V, where the bench's premise allows 0.01 LSB; at
+  fast_hot the run stopped on "timestep too small" at 2.895 us. Cause: on the schematic the two
+  halves were identical, so the sampling switches' kickback through the 50 ohm sources was equal
+  on both pins; on the extraction of the drawn core it is not, and 21-64 uV of differential
+  kickback remains at the sampling instant (the logic's current on the shared supply adds to
+  it). Open: the bench must find the drawn macro's own 511/512 transition (a search over the
+  held input) instead of taking 0 V at the pins.
