@@ -33,18 +33,22 @@ read from the project by path (a schematic run).
    overshoot Mp gives zeta = -ln Mp / sqrt(pi^2 + ln^2 Mp) and, for a two-pole loop,
    PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). A charge step rather than a current
    step: a current step at the virtual ground ramps the output, whose slope follows T/(1+T).
-4. DC-only paths of 1 Mohm by net name on the islands that only capacitors reach (DR-2;
-   Design failures, "Stability operating point set by leakage" and "stability at slow_cold"):
+4. DC-only paths by net name on the islands that only capacitors reach (DR-2; Design
+   failures, "Stability operating point set by leakage" and "stability at slow_cold"):
    vx_net to vcmi + (own out - other out)/2; cmfb_cap to out CM - vcm + vbcm; the CMFB's Cs
    plates (xcm_ap, xcm_an to vcm; xcm_bp, xcm_bn to vbcm); in hold also xnet_hbp/hbn to vcmi.
+   Each is 1 Mohm at the operating point and 1 Tohm in the ac sweep (ngspice's resistor takes
+   a separate small-signal value, `R a b 1e6 ac=1e12`): 1 Mohm holds the islands against the
+   off switches' leakage, and the loop gain sees the plan's 1 Tohm.
 
 Bias: with the macro's cells, one bias block a copy fed 10 uA (as the macro); with --ideal-bias
 (the drawn core's configuration, which holds th_core alone) vcmi = 0.30 V, 10 uA sunk from
 ib_ota, vbcm from a replica of the bias block's Mbcm (2.5 uA into w=4.45u l=2u), as th_core_hold.
 
 Prints the rows' figures pm_track_deg, pm_hold_deg, cm_pm_track_deg, cm_pm_hold_deg, and beside
-them ugf_*_mhz, t_1k_*_db (loop gain at 1 kHz, where the DC paths set the feedback factor to
-1: about the OTA's DC gain), the operating point (ocm_*_v, cmfb_*_v, vx_*_v,
+them ugf_*_mhz, t_1k_*_db (loop gain at 1 kHz, where the capacitors, not the 1 Tohm paths, set
+the feedback factor; the off switches' leakage still makes a low corner there, near 1 kHz at
+fast_hot), the operating point (ocm_*_v, cmfb_*_v, vx_*_v,
 fold_vds_track_v, load_vsd_track_v, tail_vsd_track_v), the bootstrap voltages (vboot_*_min_v,
 vboot_*_max_v) and the step's step_overshoot_pct and pm_hold_step_deg (not a row).
 Exits non-zero, with no row figure, when a simulation fails, an operating point is off or a
@@ -64,7 +68,7 @@ T_STEP = R + 12 * T            # mid-hold: bootstrap read 1 ns before, charge st
 T_END = R + 13.5 * T - 1e-9    # held value read here (before the DAC's top plates open, DR-7)
 Q_STEP = 10e-15         # charge a side
 TP_STEP = 0.2e-9        # pulse width
-RDC = "1e6"             # DC-only paths (DR-2)
+RDC = "1e6 ac=1e12"     # DC-only paths (DR-2): 1 Mohm at the operating point, 1 Tohm in ac
 NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 COPIES = ("dv", "di", "cv", "ci")
 

@@ -34,10 +34,11 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
      - Floating DC nodes (vx, the Ch-Ce node, the CMFB node) break .op, .ac and .noise.
      - high
      - DC-only paths at those nodes in the ac decks; the operating point printed beside the
-       margins. 1 Mohm, not the plan's 1 Tohm: with 1 Tohm, 1 Gohm or 10 Mohm the leakage of
-       the off switches set the operating point (listed: ``dr2_tohm_paths``).
+       margins. Each path is 1 Mohm at the operating point (with 1 Tohm, 1 Gohm or 10 Mohm the
+       leakage of the off switches set it) and the plan's 1 Tohm in the ac sweep (ngspice's
+       resistor with its separate small-signal value, ``ac=1e12``).
      - ``stability`` at every corner (its printed operating point).
-     - Every operating point converges at every corner on the extraction (CI run of 2026-12-24 07:40): output common mode in hold 0.548-0.551 V, vx at vcmi. Open: 1 Mohm paths, not 1 Tohm (listed ``dr2_tohm_paths``).
+     - Every operating point converges at every corner on the extraction (CI run of 2026-12-24 07:40): output common mode in hold 0.548-0.551 V, vx at vcmi. With 1 Tohm in ac (sim runs build/runs/stab_tohm_typ, build/runs/stab_tohm_corners; the same operating points): pm_track 86.4-87.5, pm_hold 67.7-69.0, cm_pm_track 78.6-79.9, cm_pm_hold 79.1-80.6 deg, against 84.1-86.0, 67.8-69.1, 77.9-79.4, 79.1-80.6 with 1 Mohm in ac (sim run build/runs/stab_mohm_all).
    * - DR-3
      - No initial state at power-up and after reset.
      - high
@@ -140,7 +141,7 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
        every frame); the Icarus self-check tests top_en in reset.
      - ``startup`` and ``reset_midframe`` on the macro, every corner: vcmt's lowest and highest
        level from the first frame on (vcmt_min_mv, vcmt_max_mv).
-     - vcmt from frame 1 on stays between 249 and 421 mV in every run (startup 271-318 mV at its lowest, against 88 mV before the fix, sim run build/runs/st_typ); the rows it serves are met (CI run of 2026-12-24 07:40). Open: how much of vcmt's movement is the top plates' charge and how much the logic's supply bounce is not separated.
+     - vcmt from frame 1 on stays between 249 and 421 mV in every run (startup 271-318 mV at its lowest, against 88 mV before the fix, sim run build/runs/st_typ); the rows it serves are met (CI run of 2026-12-24 07:40). Split (*vcmt: the top plates' charge against the supply's bounce*; sim runs build/runs/vcmt_sc, vcmt_sc_ideal, vcmt_sc_stiff, vcmt_fh, vcmt_fh_ideal, four frames each): against vssa, vcmt's movement is the top plates' charge alone (dips of 12-54 mV at sampt, the same within 2 mV with the supply ideal; at most 17.5 mV left when sampt falls, slow_cold); the bounce adds vssa's own 70 mV to vcmt read against ground (the high end of vcmt_max_mv); with vcmt held ideal the codes do not move (slow_cold): no stiffer vcmt.
    * - Case 1
      - The SNDR model has no input for dynamic distortion or OTA noise.
      - high

@@ -2,7 +2,7 @@
 # test_logic_profile.py: the generated logic load (benches/logic_profile.inc) is well formed
 # ------------------------------------------------------------------------------------------------
 # Its header names the generator, the run and the seed; its PWL times rise strictly, its currents
-# are loads (>= 0), and it covers the longest supply bench (ripple: F0 + 165 T, from F0 - 2 T).
+# are loads (>= 0), and it covers the longest supply bench (ripple_mismatch: F0 + 179 T, from F0 - 2 T).
 
 import re
 from pathlib import Path
@@ -34,4 +34,4 @@ def test_pwl_rises_and_covers_the_longest_bench():
     times = [t for t, _ in pts]
     assert all(b > a for a, b in zip(times, times[1:]))
     assert all(i >= 0 for _, i in pts)
-    assert times[-1] >= (2 + 165) * T_NS
+    assert times[-1] >= (2 + 179) * T_NS

@@ -16,7 +16,7 @@ import re
 import sys
 from pathlib import Path
 
-MACRO = ["sine", "dc_levels", "ripple", "startup", "reset_midframe", "transition", "power"]
+MACRO = ["sine", "dc_levels", "ripple", "ripple_mismatch", "startup", "reset_midframe", "transition", "power"]
 
 
 def simulated_us(log):

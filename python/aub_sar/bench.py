@@ -7,8 +7,11 @@ figures and prints them as `name = number`. It exits non-zero, printing the reas
 is cut or lacks a measure, when a code is not marked valid, or when the controller flagged an
 unresolved comparator decision (err, DR-5): such a run is a failure, never a silent code.
 The one exception is `transition`, whose input sits on a transition on purpose: it prints
-err_flagged (1 when err was set before the first code was read) for its row, and fails only
-on a cut log, a missing measure or an input off the transition.
+err_flagged (1 when err was set before the judged code was read) for its row, and fails only
+on a cut log, a missing measure, a comparator input off the transition at the judged MSB
+strobe, a correction that moved after it was frozen, or err set before the judged decision.
+`ripple_mismatch` also fails when its quiet codes differ or its re-centring servo did not act
+as its deck says (see there).
 """
 
 import os
@@ -87,6 +90,90 @@ def ripple(text, quiet=2, count=8):
     return out
 
 
+def _edge_cycles(code):
+    """The cycles (0 = MSB .. 9 = LSB) whose trial levels are the code's lower and upper transitions:
+    those of its lowest 1 bit (the last decision kept) and of its lowest 0 bit (the last dropped)."""
+    if not 0 < code < 2 ** codes.BITS - 1:
+        raise RunFailed(f"code {code} has no lower or no upper transition inside the range")
+    low1 = next(i for i in range(codes.BITS) if code >> i & 1)
+    low0 = next(i for i in range(codes.BITS) if not code >> i & 1)
+    return codes.BITS - 1 - low1, codes.BITS - 1 - low0
+
+
+def position_in_code(d_lo, d_hi):
+    """Where the input sits in its code, 0 at the lower transition and 1 at the upper, from the
+    latch's input (preamplifier output, pop - pon) in the cycles of the two transitions:
+    d_lo > 0 above the lower one, d_hi < 0 below the upper one; their difference is the code's width."""
+    width = d_lo - d_hi
+    if not width > 0:
+        raise RunFailed(f"the residuals at the code's transitions ({d_lo:g} V above the lower, {d_hi:g} V at the "
+                        "upper) do not bracket the input: no position in the code")
+    return d_lo / width
+
+
+def ripple_mismatch(text, quiet=3, count=8):
+    """The ripple row with one mismatch sample, the input re-centred on the sample's own code
+    (second review, case 4; benches/ripple_mismatch.sp).
+
+    Sample 1 is quiet and measured; the servo moves the input to the centre of its code before
+    sample 2 is taken; samples 2 and 3 are quiet after re-centring; samples 4..11 are rippled.
+    Printed: the codes, quiet_code, code_shift_lsb (the largest distance of a rippled code from the
+    quiet code), the position in the code (0 lower transition, 0.5 centre, 1 upper) of sample 1
+    before re-centring (pos_before) and of samples 2 and 3 after it (pos_after, pos_after_3; at the
+    preamplifier's output, so the latch's own offset is not in them), the
+    correction (corr_lsb) and, as evidence that sample 2 was taken settled, the steps of the held
+    output. The run fails (no figure) on a cut log or a missing measure, on err = 1, on a code not
+    valid or not an integer, when the three quiet codes differ, when the servo's measure did not
+    come before the LSB strobe, its update before the latch resolved or after sample 2 was taken,
+    or when the correction it froze is not the one its measures give.
+    """
+    total = quiet + count
+    names = ["f0_s", "tclk", "tstr9", "trdy9", "tupd", "dlo_v", "dhi_v", "corr_v", "corr_end", "err_v", "vdd_v"]
+    names += [f"{n}{k}" for n in ("out", "valid") for k in range(1, total + 1)]
+    names += [f"{n}{k}" for n in ("tsamp", "vin", "thp", "thn") for k in range(1, quiet + 1)]
+    names += [f"d{k}_{j}" for k in range(1, quiet + 1) for j in range(codes.BITS)]
+    found = values(text, names)
+    _checked(found, total, found["vdd_v"])
+    got = [_integer_code(found[f"out{k}"], f"code{k}") for k in range(1, total + 1)]
+    still = got[:quiet]
+    if max(still) != min(still):
+        raise RunFailed(f"the quiet codes before and after re-centring differ ({still}): the input is not held on one code")
+    code = still[0]
+    # The servo's timing: its last measure 1 ns before the LSB strobe, its update after the latch
+    # resolved that decision, and done before sample 2 is taken (tsamp2).
+    f0, t = found["f0_s"], found["tclk"]
+    last_measure = f0 + 37.5 * t - 1e-9
+    if not last_measure < found["tstr9"]:
+        raise RunFailed(f"the servo's last measure ({last_measure:.4e} s) is not before the LSB strobe ({found['tstr9']:.4e} s)")
+    if not found["trdy9"] < found["tupd"]:
+        raise RunFailed(f"the servo's update ({found['tupd']:.4e} s) starts before the latch resolved the LSB ({found['trdy9']:.4e} s)")
+    if not found["tupd"] + 6.1e-9 < found["tsamp2"]:
+        raise RunFailed(f"the servo's update ends after sample 2 was taken ({found['tsamp2']:.4e} s)")
+    lo, hi = _edge_cycles(code)
+    pos = [position_in_code(found[f"d{k}_{lo}"], found[f"d{k}_{hi}"]) for k in range(1, quiet + 1)]
+    expected = min(max((0.5 - pos[0]) * codes.LSB, -codes.LSB), codes.LSB)
+    if abs(found["corr_v"] - expected) > 0.02 * codes.LSB:
+        raise RunFailed(f"the servo froze {found['corr_v'] / codes.LSB:.4f} LSB where its measures give "
+                        f"{expected / codes.LSB:.4f} LSB")
+    if abs(found["corr_end"] - found["corr_v"]) > 0.01 * codes.LSB:
+        raise RunFailed("the frozen correction moved during the run")
+    held = [found[f"thp{k}"] - found[f"thn{k}"] for k in range(1, quiet + 1)]
+    out = {f"code{k}": got[k - 1] for k in range(1, total + 1)}
+    out["quiet_code"] = code
+    out["cycle_lower"] = lo
+    out["cycle_upper"] = hi
+    out["pos_before"] = round(pos[0], 4)
+    out["pos_after"] = round(pos[1], 4)
+    out["pos_after_3"] = round(pos[2], 4)
+    out["corr_lsb"] = round(found["corr_v"] / codes.LSB, 4)
+    out["code_width_mv"] = round((found[f"d1_{lo}"] - found[f"d1_{hi}"]) * 1e3, 4)
+    out["input_step_lsb"] = round((found["vin2"] - found["vin1"]) / codes.LSB, 4)
+    out["held_step_12_mv"] = round((held[1] - held[0]) * 1e3, 4)
+    out["held_step_23_mv"] = round((held[2] - held[1]) * 1e3, 4)
+    out["code_shift_lsb"] = max(abs(c - code) for c in got[quiet:])
+    return out
+
+
 def startup(text, count=5):
     """settle_us: from the start of the supply ramp until the output common mode at the end of
     each hold stays within 10 mV of its target and the first valid code is within 2 LSB."""
@@ -121,49 +208,76 @@ def _integer_code(value, name):
     return int(round(value))
 
 
-def transition(text, count=2):
-    """The input on the 511/512 transition (DR-5): err_flagged = 1 when err is high when the first
-    code is read (err is sticky: every later code is flagged too), else 0 (a silent code).
+# The premise of `transition`: the comparator's input (dacp - dacn) at the judged MSB strobe within
+# 2 uV of zero, 1/350 of the LSB there (the gain from the input to the comparator's input, 0.71
+# at typ, times 0.977 mV): 3.5 times tighter than the 0.01 LSB at the pins that the bench held
+# before, and far below the 0.35 mV that a sample at a code's centre (0.5 LSB from either
+# transition) presents to the MSB decision. The latch's decision itself balances 16 to 20 uV
+# from this zero at typ (Design failures, "The latch's decision does not balance where its input
+# does"): this premise is the comparator's input, not the decision's balance.
+TRANSITION_BOUND_V = 2e-6
+
+
+def transition(text):
+    """The input on the 511/512 transition (DR-5), held there by the deck's servo: err_flagged = 1
+    when err is high when the judged code is read (err is sticky), else 0 (a silent code).
     unresolved_silent counts the codes read valid with err low whose MSB decision was registered
     while rdy was not clearly high (below the comparator bridge's upper threshold, 0.7 vdd in
     spice/aub_sar.spice: the controller then reads rdy as 0 or as unknown): the case DR-5 forbids.
 
-    The evidence is printed with it: for each sample, the latch's outputs and rdy just before the
-    MSB decision is registered, the time from the strobe to rdy rising, err after that edge, the
-    code and its valid flag. The run fails (no figure) when the input is not on the transition,
-    when err was set before the first MSB decision, or when a measure is missing.
+    The premise is checked on what the comparator sees, not on the pins: the comparator's input
+    dacp - dacn just before the judged MSB strobe (cmp0) must be within TRANSITION_BOUND_V (2 uV)
+    of zero, 1/350 of the LSB at the comparator's input, far below the 0.35 mV that a sample at a
+    code's centre presents to that decision. The correction must also have stayed frozen from
+    before the judged sample was taken to the end of the run. (The latch's decision itself
+    balances 16 to 20 uV from that zero at typ: see TRANSITION_BOUND_V.)
+
+    The evidence is printed with it: the comparator's input at the two servo strobes and at the
+    judged one (uV), the latch's input there, the correction and the input sampled at the pins;
+    the latch's outputs and rdy just before the judged MSB decision is registered, the time from
+    the strobe to rdy rising, err after that edge, the code and its valid flag. The run fails (no
+    figure) when the comparator's input at the judged strobe is off the transition, when the
+    correction moved after it was frozen, when err was set before the judged MSB decision, or
+    when a measure is missing.
     """
-    names = ["vin", "tstrobe", "trdy", "rdy", "comp", "o1_", "o2_", "errmsb", "out", "valid", "errout"]
-    found = values(text, [f"{n}{k}" for n in names for k in range(count)] + ["errpre0", "err_v", "vdd_v"])
+    names = ["vin0", "cmp0", "pre0", "vd0", "vdend", "tstrobe0", "trdy0", "rdy0", "comp0", "o1_0", "o2_0",
+             "errpre0", "errmsb0", "out0", "valid0", "errout0"]
+    servo = ["cmp_s0", "cmp_s1", "vd_s0", "vd_s1", "vin_s0", "vin_s1"]
+    found = values(text, names + servo + ["err_v", "vdd_v"])
     half = found["vdd_v"] / 2
-    for k in range(count):
-        if abs(found[f"vin{k}"]) > 0.01 * codes.LSB:
-            raise RunFailed(f"sample {k} is {found[f'vin{k}'] / codes.LSB:g} LSB off the 511/512 transition")
+    if abs(found["cmp0"]) > TRANSITION_BOUND_V:
+        raise RunFailed(f"the comparator's input at the judged MSB strobe is {found['cmp0'] * 1e6:g} uV, more than "
+                        f"{TRANSITION_BOUND_V * 1e6:g} uV off the 511/512 transition")
+    if abs(found["vdend"] - found["vd0"]) > 0.01 * TRANSITION_BOUND_V:
+        raise RunFailed("the servo's correction moved after it was frozen for the judged sample")
     if found["errpre0"] > half:
-        raise RunFailed("err was set before the first MSB decision: it does not come from the transition")
-    out = {}
-    silent = unresolved_silent = 0
-    for k in range(count):
-        flagged = found[f"errout{k}"] > half
-        valid = found[f"valid{k}"] > half
-        if valid and not flagged:
-            silent += 1
-            if found[f"rdy{k}"] < 0.7 * found["vdd_v"]:
-                unresolved_silent += 1
-        out |= {
-            f"rdy_at_msb{k}_v": found[f"rdy{k}"],
-            f"comp_at_msb{k}_v": found[f"comp{k}"],
-            f"o1_at_msb{k}_v": found[f"o1_{k}"],
-            f"o2_at_msb{k}_v": found[f"o2_{k}"],
-            f"t_rdy_msb{k}_ns": (found[f"trdy{k}"] - found[f"tstrobe{k}"]) * 1e9,
-            f"err_after_msb{k}": int(found[f"errmsb{k}"] > half),
-            f"code{k}": _integer_code(found[f"out{k}"], f"code{k}"),
-            f"valid{k}": int(valid),
-            f"err_at_code{k}": int(flagged),
-        }
+        raise RunFailed("err was set before the judged MSB decision: it does not come from the transition")
+    flagged = found["errout0"] > half
+    valid = found["valid0"] > half
+    silent = int(valid and not flagged)
+    unresolved_silent = int(silent and found["rdy0"] < 0.7 * found["vdd_v"])
+    out = {
+        "cmp_servo0_uv": found["cmp_s0"] * 1e6,
+        "cmp_servo1_uv": found["cmp_s1"] * 1e6,
+        "cmp_at_msb0_uv": found["cmp0"] * 1e6,
+        "latch_in_at_msb0_uv": found["pre0"] * 1e6,
+        "correction_uv": found["vd0"] * 1e6,
+        "vin_servo0_lsb": found["vin_s0"] / codes.LSB,
+        "vin_servo1_lsb": found["vin_s1"] / codes.LSB,
+        "vin0_lsb": found["vin0"] / codes.LSB,
+        "rdy_at_msb0_v": found["rdy0"],
+        "comp_at_msb0_v": found["comp0"],
+        "o1_at_msb0_v": found["o1_0"],
+        "o2_at_msb0_v": found["o2_0"],
+        "t_rdy_msb0_ns": (found["trdy0"] - found["tstrobe0"]) * 1e9,
+        "err_after_msb0": int(found["errmsb0"] > half),
+        "code0": _integer_code(found["out0"], "code0"),
+        "valid0": int(valid),
+        "err_at_code0": int(flagged),
+    }
     out["silent_codes"] = silent
     out["unresolved_silent"] = unresolved_silent
-    out["err_flagged"] = int(found["errout0"] > half)
+    out["err_flagged"] = int(flagged)
     return out
 
 
@@ -216,8 +330,8 @@ def _vcmt(text):
 
 
 def main(argv):
-    benches = {"sine": sine, "dc_levels": dc_levels, "ripple": ripple, "startup": startup,
-               "reset_midframe": reset_midframe, "transition": transition}
+    benches = {"sine": sine, "dc_levels": dc_levels, "ripple": ripple, "ripple_mismatch": ripple_mismatch,
+               "startup": startup, "reset_midframe": reset_midframe, "transition": transition}
     if len(argv) < 2 or argv[1] not in benches:
         print(f"usage: python3 -m aub_sar.bench {{{'|'.join(benches)}}} [LOG]", file=sys.stderr)
         return 2

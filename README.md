@@ -56,6 +56,7 @@ registered 14 cycles after its sampling edge (phi1e falling at the end of cycle 
 | `signoff/` | the sign-off configurations (the macro's, of kind models; th_core's, of kind analog), the locked limits, and `pending` |
 | `tests/rtl/` | the controller's Icarus self-check and its reset test (`logic_reset`) |
 | `doc/crossings.md`, `long/crossings.toml` | the blocks' short benches at the crossings of the ranges outside the lock's corners (`make crossings`) |
+| `doc/vcmt.md`, `long/vcmt_split*.sp` | vcmt's movement split between the DAC's top-plate charge and the shared supply's bounce (DR-15), four-frame runs outside CI (`make long BENCH=vcmt_split CORNER=slow_cold`) |
 | `doc/design_review.rst`, `doc/failures.md` | the design review table (every finding, its test or run and result) and the design failures met |
 
 ## Results

@@ -88,6 +88,20 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   1 Mohm against 10 Mohm moved the typ track margin by 1.3 deg, the others by < 0.3 deg),
   nodesets at the expected levels, and the bench now quits without margins when the output
   CM of the operating point is more than 0.1 V off (a failed op fails the rows).
+- Then (the plan's 1 Tohm in the loop gain): ngspice's resistor takes a separate small-signal
+  value (`R a b 1e6 ac=1e12`, ngspice manual, "Resistors"; a three-element scratch deck printed
+  the divider of 1 Tohm over 1 Mohm in its ac run and 1 Mohm over 1 Mohm at its operating point).
+  Every DC path is now 1 Mohm at the operating point and 1 Tohm in the ac sweep: the leakage
+  still does not set the operating point (every operating-point figure the bench prints equal,
+  to 0.1 mV, to the 1 Mohm deck's), and the loops see 1 Tohm. Against 1 Mohm in ac, on
+  the extraction at the four corners (sim runs build/runs/stab_mohm_all, the old deck;
+  build/runs/stab_tohm_typ and build/runs/stab_tohm_corners, the new one): pm_track 84.1-86.0 ->
+  86.4-87.5 deg (+1.4 to +2.2), pm_hold 67.8-69.1 -> 67.7-69.0 (-0.1), cm_pm_track 77.9-79.4 ->
+  78.6-79.9 (+0.5 to +1.2), cm_pm_hold 79.1-80.6 -> 79.1-80.6 (-0.02 to +0.28); the crossovers
+  moved by less than 0.03 MHz; the loop gain at 1 kHz fell by 5 to 30 dB, since the capacitors,
+  not the DC paths, set the feedback factor there now (the off switches' leakage leaves a low
+  corner: the loop's phase at 1 kHz leads by up to 6 deg, and by 16 to 40 deg at fast_hot, whose
+  corner is near 1 kHz; the gain is flat from 10 kHz there).
 
 ## OTA DC gain below 50 dB at the hot corners (follow-up)
 - Symptom: `stability` printed dc_gain_db = 48.2 at slow_hot and 49.1 at fast_hot (plan: >= 50 dB).
@@ -131,9 +145,9 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   cause: the first Newton step from zero drove 10 uA into each bias block's ibias node while
   its only paths were off, which took the rppd model past its range (NaN at ibias) and sent
   every analysis to gmin stepping, at every corner.
-- Fix (bench only): DC-only 1 Mohm paths from the Cs plates to the levels c1 gives them (vcm
-  and vbcm), as the bench's other floating nodes (DR-2); .nodeset 0.6 V on ibias and itl1 = 500
-  (plain Newton needs 150-200 iterations at slow_cold). Every op now converges by plain Newton,
+- Fix (bench only): DC-only 1 Mohm paths (since then 1 Tohm in ac, DR-2) from the Cs plates to
+  the levels c1 gives them (vcm and vbcm), as the bench's other floating nodes (DR-2); .nodeset
+  0.6 V on ibias and itl1 = 500 (plain Newton needs 150-200 iterations at slow_cold). Every op now converges by plain Newton,
   about 2 s a corner: pm_track 87.1, pm_hold 65.9, cm_pm_track 77.9, cm_pm_hold 78.2 deg at
   slow_cold; typ unchanged (85.3, 66.9, 76.5, 77.3); slow_hot and fast_hot within 0.002 deg of
   the old deck (scratch runs build/helper_a/CORNER3). The paths reach the plates by the
@@ -346,13 +360,18 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   references at mid code, the top plates at vcmt, the bootstraps charge; top_en falls half a
   cycle before cycle 0, as at the end of every frame. The Icarus self-check tests both
   (45021 passed, 0 failed).
+  Then (vcmt's movement, *vcmt: the top plates' charge against the supply's bounce*): against
+  vssa the remaining dips of vcmt at sampt (12-54 mV at slow_cold) are the DAC's own, the same
+  within 2 mV with the supply ideal; the error left when sampt falls (17.5 mV in frame 1 at
+  slow_cold, 1 mV by frame 3) carries from frame to frame and fades; with vcmt held ideal the
+  codes did not move (sim runs build/runs/vcmt_sc, vcmt_sc_ideal, vcmt_sc_stiff, vcmt_fh,
+  vcmt_fh_ideal). No change: vcmt stays as it is.
 - **The estimated wire loads were comments.** Every `* Cpar_...` line was commented out, so no
   estimated parasitic was simulated. Fix: live capacitors in the undrawn blocks (cdac, preamp,
   latch) and on th's output wiring to the DAC; the drawn core's own estimates are gone, replaced
   by its extraction, which every macro row now simulates (th_core with its layout key in the
   macro's configuration).
-- **The macro at fast_hot: "timestep too small ... cause unrecorded" 1-7 ns after clock edges
-  (open).** Symptom: `sine` stopped at fast_hot, reltol 1e-4, at 2.537 us (1.65 ns after a
+- **The macro at fast_hot: "timestep too small ... cause unrecorded" 1-7 ns after clock edges.** Symptom: `sine` stopped at fast_hot, reltol 1e-4, at 2.537 us (1.65 ns after a
   falling edge), and at typ with reltol 1e-3 at 2.5019 us (1.9 ns after a rising edge), both
   with a last step of 2.5e-21 s (delmin / 8: the step cut for non-convergence down to delmin,
   failing there too). Evidence (scratch decks made from the runs' run.sp, every node saved near
@@ -387,13 +406,101 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   T_f <= 0.6 min a frame would need about 50 points a cycle at this cost. Next: a step bound
   only in the few ns after each clock edge, or a delay whose output edge the step control sees
   coming, checked by whole runs at all four corners.
-- **The on-transition input on the drawn core (open).** Symptom: in the CI run of 2026-12-24
-  07:40, `transition` gave no value at any corner: its post refused each run because the input
-  sampled at the pins (both sources at 0.55 V through 50 ohm) was -0.066 LSB (typ), -0.023
-  (slow_cold) and -0.022 LSB (slow_hot) from 0 V, where the bench's premise allows 0.01 LSB; at
-  fast_hot the run stopped on "timestep too small" at 2.895 us. Cause: on the schematic the two
-  halves were identical, so the sampling switches' kickback through the 50 ohm sources was equal
-  on both pins; on the extraction of the drawn core it is not, and 21-64 uV of differential
-  kickback remains at the sampling instant (the logic's current on the shared supply adds to
-  it). Open: the bench must find the drawn macro's own 511/512 transition (a search over the
-  held input) instead of taking 0 V at the pins.
+  Follow-up (scratch runs of 2026-12-24 afternoon, run.sp of the CI run of b920400 edited by
+  hand, one thread each with seven other runs on the machine):
+  - **The stop is deterministic, not the controller's coupling.** `sine` at fast_hot (reltol
+    1e-3) and CI's `ripple` at fast_hot (1e-4) both stopped at 3.9659 us, 1.67 ns after a falling
+    edge, after steps grown to 235 ps, with xdut.xpg.xdc1.n3 falling at 1.27 V/ns into its output
+    inverter (every node saved: the same stop). With the controller replaced by its recorded
+    outputs as PWL sources (no XSPICE device in the circuit), `ripple` at fast_hot ran past its
+    stop, but `sine` stopped at 1.1447 us ("trouble with node vsh"): the analog circuit stops
+    without the d_cosim link. A shunt capacitance on every node (`cshunt` 10 aF) moved the stops
+    (ripple at 1e-4 to 3.680 us; transition then ran through) but did not remove them.
+  - **Cause, as read in ngspice's source: a failed Newton step is retried from its diverged
+    iterate.** ngspice's built-in device loads start each new time point from their own state
+    prediction (MODEINITPRED, e.g. capload.c, jfetload.c); its OSDI load (osdiload.c), which runs
+    the kit's PSP103 MOSFETs and r3_cmc resistors, evaluates every device at the previous solve
+    vector, which after a Newton attempt that failed to converge holds that attempt's last
+    iterate. One long step across a flip that diverges (the rppd vmax warnings) is followed by
+    retries at 1/8, 1/64 ... of the step, each from the diverged point, to delmin.
+  - **Fix: a step bound in the 8.5 ns around each clock edge** (benches/macro.inc): an isolated
+    node carries a 400 MHz sine gated to the window from 0.5 ns before to 8 ns after every edge,
+    and its 1 pF charge's truncation error keeps steps near 80 ps there (at most 170 ps;
+    calibrated on the node alone), leaving them free between windows. Scratch runs at fast_hot:
+    ripple (1e-4) through its 3.966 us stop to 4.3 us, transition (1e-4) through its 2.895 us
+    stop to its end; with a 600 MHz sine, sine (1e-3) through 3.966 us. At typ (1e-4, first
+    sample of sine) it costs 18 % more Newton iterations (62934 against 53451) and moves the held
+    output by 2 to 8 uV.
+  - **reltol 3e-4 with the bound**: against 1e-4 without it, the first sample of sine at typ was
+    sampled 1.7 uV apart at the pins and held 2 to 5 uV apart once settled (26 uV 5 ns after
+    sampling, while settling), for 16 % fewer iterations than 1e-4 (44773 against 53451). 2e-4:
+    4.4 and 2 to 8 uV, 5 % fewer. 1e-3 (with or without the bound): sampled 23 uV and held 78 to
+    93 uV apart, its sampling edge 25 ps late (Newton's tolerance on a node at 1e-3 is 0.5 mV),
+    so 1e-3 is not taken. The macro's decks now run at 3e-4 with the bound.
+  - **T_f**: at reltol 1e-3 without the bound, typ ran at 1.57 min a frame (4.7 us, 7.6 ms an
+    iteration of 3770 equations, 82 % of it in device evaluation for about 1150 PSP103
+    MOSFETs); at 3e-4 with the bound it is about 15 % under 1e-4's. T_f <= 0.6 min would need
+    about 80 points a cycle at 4 iterations a point, where the circuit's own activity after the
+    two clock edges takes about 130 at 1e-3: out of reach with this simulator on one thread,
+    short of reducing the devices simulated (ci_time_budget stays listed).
+- **The on-transition input on the drawn core.** Symptom: in the CI run of 2026-12-24 07:40,
+  `transition` gave no value at any corner: its post refused each run because the input sampled
+  at the pins (both sources at 0.55 V through 50 ohm) was -0.066 LSB (typ), -0.023 (slow_cold)
+  and -0.022 LSB (slow_hot) from 0 V, where the bench's premise allows 0.01 LSB; at fast_hot the
+  run stopped on "timestep too small" at 2.895 us. Cause: on the schematic the two halves were
+  identical, so the sampling switches' kickback through the 50 ohm sources was equal on both
+  pins; on the extraction of the drawn core it is not, and 21-64 uV of differential kickback
+  remains at the sampling instant (the logic's current on the shared supply adds to it). And 0 V
+  at the pins was not the transition anyway: with both sources at 0.55 V the comparator's input
+  dacp - dacn 1 ns before the MSB strobe was +83.4 uV (typ), +77.5 (slow_cold), +81.6 uV
+  (slow_hot), about 0.12 LSB referred to the input. Fix: the bench holds the input where the
+  comparator's input at the MSB strobe is zero, in its one transient: a behavioural servo in the
+  deck takes dacp - dacn into an ideal track-and-hold 1 ns before the MSB strobes of frames 1
+  and 2 and moves the differential source by it over the gain 0.71 (input to -(dacp - dacn),
+  from the servo's own two points at typ: the track-and-hold's gain times the DAC's attenuation,
+  0.72 at slow_cold and 0.76 at slow_hot by the same reckoning); sample 2, taken after the
+  correction is frozen, is judged, and the post checks the comparator's input at its strobe
+  within 2 uV of zero (not the pins) and that the correction stayed frozen. The run is F0 + 53 T
+  (one frame more than before). Runs (signoff sim, 2026-12-24; comparator's input at the three
+  strobes, the pins' sampled input of the judged sample, t_rdy_msb0_ns, code, err, wall time):
+  typ (build/runs/trs2_typ) 83.4, 0.03, -0.17 uV, +0.054 LSB, 1.09 ns, 511, 0, 17.9 min;
+  slow_cold (build/runs/trs_slow_cold) 77.5, -1.5, +0.11 uV, +0.087 LSB, 2.76 ns, 511, 0, 20.4
+  min; slow_hot (build/runs/trs_slow_hot) 81.6, -5.8, +0.49 uV, +0.088 LSB, 2.17 ns, 511, 0,
+  14.8 min (those three made before the deck got its srv_at parameter, which is 0 there: the
+  same circuit); fast_hot not run with the servo. Waveforms (the typ run.sp rerun by hand, with the
+  first gain 0.77, build/runs/trs_typ_w): over the last 5 ns before the judged strobe dacp -
+  dacn is flat within 0.01 uV and the preamp's output within 0.2 uV; the latch's input at the
+  judged strobe -2.68 uV (the preamp's gain, about 9, times the comparator's input), and o1 wins
+  in 1.09 ns.
+- **The latch's decision does not balance where its input does (open).** Symptom (`transition`
+  at typ with the servo aimed beside the transition, signoff sim --at srv_at=..., 2026-12-24):
+  the judged decision was 511 (o1 wins) with the comparator's input held at +0.30 uV
+  (build/runs/trs_typ), -0.17 (trs2_typ), -2.16 (trs_m2_typ), -6.16 (trs_m6_typ), -12.16
+  (trs_m12_typ) and -16.15 uV (trs_m16_typ, latch input +144 uV), resolving in 1.09, 1.09, 1.10,
+  1.11, 1.18 and 1.32 ns, and 512 (o2 wins, 1.20 ns) at -20.15 uV (trs_m20_typ, latch input +180
+  uV): the decision balances between -16.2 and -20.2 uV at the comparator's input (0.023 to
+  0.029 LSB referred to the input), not at its zero, where a balanced latch would have flipped
+  between +0.30 and -0.17 uV and slowed down there. Cause (waveform, build/runs/trs_typ_w):
+  after the clock's falling edge, before the strobe has risen, dacp - dacn moves by -45 uV, then
+  by +180 to +210 uV by the strobe's mid-rise (0.25 ns after the edge) and by up to +500 uV 0.13
+  ns later, the same shape in every frame: the clock edge, the strobe and the latch's kickback
+  reach the two top plates unequally, and the decision integrates that, not the input held
+  before the strobe. So the bench's premise (the comparator's input before the strobe within 2
+  uV of zero) is met, but the judged sample sits 16 to 20 uV from the decision's own balance,
+  and t_rdy_msb0_ns is not the resolve time there. Open: a servo on the decision itself (the
+  sign of the decision, or the latch's differential output at a fixed time in its linear
+  regeneration, across frames) to hold the judged sample where the latch balances, within the CI
+  time.
+- **ripple_mismatch: the servo leaves the latch out (open).** Symptom: a scratch check at typ
+  (the bench without ripple, the input stepped by -0.5 .. +0.5 LSB, 0.2 apart, around the
+  servo's centre; build/runs/rm_val, reltol 1e-4) gave code 511 at -0.3 LSB for sample 1 and 513
+  at +0.5 LSB for sample 2; the latch's decisions against the measured pop - pon put its
+  threshold at +1.16 .. +2.42 mV and -1.25 .. -0.10 mV at the preamplifier's output (a code is
+  6.1 mV there). The servo's input sits at 0.11 .. 0.31 and 0.51 .. 0.70 of the code from its
+  lower transition, not 0.5; the row met anyway (0 LSB, both samples; signoff sim
+  build/runs/rm_typ at reltol 1e-4). Cause: the servo reads the residual at the preamplifier's
+  output, which holds the track-and-hold, the DAC and the preamplifier's offsets but not the
+  latch's, whose offset over the preamplifier's gain (about 7.6 at typ) is about a third of a
+  code, one sigma. Open: the latch's threshold can only come from its decisions near a
+  transition (quiet frames stepping the input, two to four more a sample, or a bisection on the
+  transition decided earliest in the conversion); either costs frames over the plan's budget.
