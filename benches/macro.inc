@@ -15,24 +15,12 @@
 * startup keeps a 100 ns ramp and a frame of reset.
 .param T=71.4286n LSB={1/1024}
 .param tsup=10n trel={(floor(tsup/T)+3.25)*T} F0={(floor(trel/T)+3)*T}
-* Time step (DR-9): reltol 3e-4. Against 1e-4 (sine at typ, first sample, scratch runs of
-* 2026-12-24) the input sampled at the pins moved 1.7 uV and the held output 2 to 5 uV once
-* settled, for 16 % fewer Newton iterations; 1e-3 moved the held output 80 to 90 uV (Newton's
-* tolerance on a node, 1e-3 of 0.5 V, is half an LSB of charge error), and was not taken.
+* Time step (DR-9): reltol 1e-4, as in the block benches. 1e-3 ran 3.2 us of the macro in half
+* the time of 1e-4 (3.3 against 6.5 min at typ, the sampled input equal within 10 uV) but
+* stopped on "timestep too small" at clock edges in sine, dc_levels and ripple (Design failures, "Whole macro").
 * 1 Tohm from every node to ground (rshunt): the DAC's top plates and the track-and-hold's
 * islands have only off switches as DC paths (0.3 V / 1 Tohm is 0.3 pA: 0.3 uV on 1 pF a frame).
-.option reltol=3e-4 rshunt=1e12
-* Step bound after each clock edge (numerics, not circuit): the kit's MOSFET models are OSDI
-* models, which ngspice evaluates from the last Newton iterate, so when one long step across a
-* delay cell's flip fails to converge every shorter retry starts from the diverged point and the
-* run ends on "timestep too small" (Design failures, "The macro at fast_hot"). An isolated node
-* (1 pF to ground, nothing else on it) carries a 400 MHz sine gated by a window from 0.5 ns
-* before to 8 ns after every clock edge; its charge's truncation error keeps the time step near
-* 80 ps (at most 170 ps) inside the windows and leaves it free between them.
-.param fcw=400meg c0w=0.733 tcw=3.75n
-bstepw stepw 0 v = pow(max(0, cos(4*pi*(time-tcw)/T) - c0w)/(1-c0w), 4) * sin(2*pi*fcw*time)
-cstepw stepw 0 1p
-rstepw stepw 0 1meg
+.option reltol=1e-4 rshunt=1e12
 * The leaf cells come from signoff (the configuration's [[cell]] list); the parents are included.
 .include ../spice/th.spice
 .include ../spice/aub_sar.spice

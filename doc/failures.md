@@ -436,7 +436,16 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
     sampling, while settling), for 16 % fewer iterations than 1e-4 (44773 against 53451). 2e-4:
     4.4 and 2 to 8 uV, 5 % fewer. 1e-3 (with or without the bound): sampled 23 uV and held 78 to
     93 uV apart, its sampling edge 25 ps late (Newton's tolerance on a node at 1e-3 is 0.5 mV),
-    so 1e-3 is not taken. The macro's decks now run at 3e-4 with the bound.
+    so 1e-3 is not taken.
+  - **Not adopted: in CI, 3e-4 with the bound stopped at typ.** The local CI run of 47747f9
+    (reltol 3e-4, the bound, and the logic profile regenerated from the 189-cell controller)
+    stopped `sine` and `dc_levels` at typ at 0.46638 us, 2.1 ns after a falling edge inside the
+    bound's window ("timestep too small ... cause unrecorded"), where the scratch run with the
+    184-cell profile had run through. So the bound makes the long steps rarer, not the failed
+    Newton step impossible: with the retry starting from the diverged iterate, any step that
+    fails to converge ends the run, and which one does depends on the exact step sequence. The
+    macro's decks stay at reltol 1e-4 without the bound, with the logic profile that CI ran
+    (184-cell controller); the fast_hot misses stay listed with the tool's cause.
   - **T_f**: at reltol 1e-3 without the bound, typ ran at 1.57 min a frame (4.7 us, 7.6 ms an
     iteration of 3770 equations, 82 % of it in device evaluation for about 1150 PSP103
     MOSFETs); at 3e-4 with the bound it is about 15 % under 1e-4's. T_f <= 0.6 min would need
