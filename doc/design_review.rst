@@ -62,7 +62,7 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
        unknown at the registering edge) fail the run.
      - ``dc_levels``; ``transition`` (input held on the 511/512 transition, rows
        transition_resolve and transition_silent); the posts' tests on logs with err = 1.
-     - dc_levels 1 LSB at typ, slow_cold, slow_hot, 3 LSB at fast_hot (listed); the comparator's resolve time 0.74-2.70 ns against 35.7 ns (CI run of 2026-12-24 07:40). Open: ``transition`` gave no value at any corner (its premise of 0 V at the pins does not hold on the drawn core; listed), so err on an unresolved decision is shown only by the posts' tests on written logs and the controller's X case.
+     - dc_levels 1 LSB at typ, slow_cold, slow_hot, 3 LSB at fast_hot (listed); the comparator's resolve time 0.74-2.70 ns against 35.7 ns (CI run of 2026-12-24 07:40). ``transition`` now servoes the comparator's input before the judged MSB strobe to within 2 uV of zero in one transient (*Design failures*, "The on-transition input on the drawn core"): t_rdy_msb0 1.09 (typ), 2.76 (slow_cold), 2.17 ns (slow_hot), unresolved_silent 0, code 511, with the comparator's input at the judged strobe -0.17, +0.11, +0.49 uV (signoff sim runs build/runs/trs2_typ, trs_slow_cold, trs_slow_hot at the configuration CI runs; fast_hot in the local CI run of b5a5cd2). Open: the latch's decision balances 16 to 20 uV from that zero (typ; listed ``transition_balance``).
    * - DR-6
      - Latency and sampling instant: codes paired with the wrong input.
      - high
@@ -123,16 +123,18 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
        charge step in mid-hold cross-checks the hold margin.
      - ``stability`` at every corner; on the extraction in the macro's configuration (judged) and in
        ``signoff/th_core.toml`` (printed).
-     - On the extraction, every corner (CI run of 2026-12-24 07:40): pm_track 84.1-86.0, pm_hold 67.8-69.1, cm_pm_track 77.9-79.4, cm_pm_hold 79.1-80.6 deg, all met; the charge step's two-pole estimate of pm_hold 69.3-71.2 deg (overshoot 0.9-1.9 %); met also at the four crossings.
+     - On the extraction, every corner, with 1 Tohm in the ac sweep (local CI run of b5a5cd2, 2026-12-24 17:22): pm_track 86.4-87.5, pm_hold 67.7-69.0, cm_pm_track 78.6-79.9, cm_pm_hold 79.1-80.6 deg, all met (with 1 Mohm, CI run of 2026-12-24 07:40: 84.1-86.0, 67.8-69.1, 77.9-79.4, 79.1-80.6); the charge step's two-pole estimate of pm_hold 69.3-71.2 deg (overshoot 0.9-1.9 %); met also at the four crossings.
    * - DR-14
      - The CI budget fails on a 2-core machine (T_f 2.4 min per frame).
      - high
      - The budget is counted in frames; CI prints each whole-macro run's frames and
-       T_f (``tools/sim_time.py``). reltol 1e-3, a maximum step and two delay cells were tried
-       (*Design failures*, "The macro at fast_hot"); none reached 0.6 min a frame at every
-       corner. The stretch ``ripple_4m7`` stays outside CI.
+       T_f (``tools/sim_time.py``). reltol 1e-3 and 3e-4, a maximum step, two delay cells, a
+       shunt capacitance and a step bound after each clock edge were tried (*Design failures*,
+       "The macro at fast_hot"): 1e-3 moves the held output 80-90 uV, and none reached 0.6 min a
+       frame at every corner (about 7.6 ms a Newton iteration for some 1150 PSP103 MOSFETs). The
+       stretch ``ripple_4m7`` stays outside CI.
      - CI log: frames and T_f of each whole-macro run, CI's total time.
-     - Not met: T_f 2.4-3.1 min a frame at every corner; CI 85 min on 8 cores, over 120 on 2 (CI run of 2026-12-24 07:40; listed ``ci_time_budget``).
+     - Not met: T_f 2.4-3.1 min a frame at every corner; CI 85 min on 8 cores, over 120 on 2 (CI run of 2026-12-24 07:40; the local CI run of b5a5cd2 simulates the same decks plus ripple_mismatch, 26 frames, and the longer transition; listed ``ci_time_budget``).
    * - DR-15
      - The DAC floats during reset: its top plates droop, then pull vcmt 0.2 V low.
      - high
@@ -170,10 +172,11 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
    * - Case 4
      - Ripple cancels between identical halves.
      - medium
-     - Not built yet: a fixed-seed mismatch ripple run with the input re-centred (listed:
-       ``ripple_mismatch_case4``).
-     - ``signoff/pending``: ripple_mismatch_case4.
-     - open
+     - ``ripple_mismatch``: two fixed mismatch samples at typ; a servo in the deck re-centres
+       the input on the sample's code from the residuals at the preamplifier's output in a
+       quiet frame, then eight rippled conversions (project row ripple_mismatch, at most 1 LSB).
+     - ``ripple_mismatch`` (row ripple_mismatch, samples = 2, typ).
+     - Met: code_shift_lsb 0 on both samples, the input re-centred from position 0.40 and 0.59 of the code at the preamplifier's output to 0.50 (signoff sim build/runs/rm_typ at the configuration CI runs). Open: the centre leaves out the latch's own offset (listed ``ripple_mismatch_latch``).
    * - Case 5
      - The first code after reset was marked valid.
      - medium

@@ -61,16 +61,26 @@ registered 14 cycles after its sampling edge (phi1e falling at the end of cycle 
 
 ## Results
 
-From the CI run of 2026-12-24 07:40 UTC on a clean clone of commit 74ba7e8 (`.ci/run`, 85 min
-on 8 cores; signoff's spec/table.md of each configuration). Every macro row runs on the
-extraction of the drawn core th_core; the other blocks are schematics with estimated wire
-loads (signoff words this "on the schematic"). **Not a sign-off:** the macro's configuration
-ended SIGNOFF FAIL in that run, because the on-transition rows gave no value and two fast_hot
-rows met there still stood pending; this commit lists the former in `signoff/pending` and drops
-the latter, with nothing else changed that the benches simulate. Unmet rows, each with its
-figure: dc_levels at fast_hot (3 LSB against 2), ripple and reset_midframe at fast_hot (the run
-stops on "timestep too small"), the on-transition rows (no value), and the rows of the model,
-which is not built yet.
+The table is from the CI run of 2026-12-24 07:40 UTC on a clean clone of commit 74ba7e8
+(`.ci/run`, 85 min on 8 cores; signoff's spec/table.md of each configuration). Every macro row
+runs on the extraction of the drawn core th_core; the other blocks are schematics with
+estimated wire loads (signoff words this "on the schematic"). **Not a sign-off:** that run ended
+SIGNOFF FAIL only because its pending list did not match it.
+
+Changed since that run (this commit), and what the local CI run of b5a5cd2 (clean clone,
+started 2026-12-24 17:22, not finished when this was written) had printed by then:
+- `sine`, `dc_levels`, `startup`, `ripple` (and its stop at fast_hot, 3.966 us) are the same
+  decks and gave the same codes and figures at every corner.
+- `stability` with 1 Tohm in its ac sweep (DR-2): pm_track 86.4-87.5, pm_hold 67.7-69.0,
+  cm_pm_track 78.6-79.9, cm_pm_hold 79.1-80.6 deg over the four corners, all met.
+- `transition` holds the comparator's own input at its zero (DR-5): t_rdy_msb0 1.09, 2.76,
+  2.17 ns at typ, slow_cold, slow_hot, no unresolved code read valid (signoff sim runs of the
+  same configuration; fast_hot comes from CI).
+- `ripple_mismatch` (new project row, second review case 4): 0 LSB on both mismatch samples at
+  typ (signoff sim run).
+- Unmet rows, each with its figure in `signoff/pending`: dc_levels at fast_hot (3 LSB against
+  2), ripple and reset_midframe at fast_hot (the simulator stops the run: *Design failures*, "The
+  macro at fast_hot"), and the rows of the model, which is not built yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
