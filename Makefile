@@ -11,7 +11,7 @@ PYTHON   ?= python3
 # the interpreter with KLayout's Python module (and gdstk), for the layout script
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all tables cosim synth logic_profile flow layout layout_gds typ corners mismatch test pytest rtl long crossings signoff pending clean
+.PHONY: all tables cosim synth logic_profile flow layout layout_gds typ corners mismatch testmode testmode_deck test pytest rtl logic long crossings signoff pending clean
 
 all: cosim
 
@@ -57,13 +57,31 @@ corners: cosim
 mismatch: cosim
 	signoff sim $(CONFIG) offset --corner typ
 
+## test mode on the macro at the typical corner: the DAC forced to CODE, a slow input ramp across
+## its transition, the decision stream printed and the transition found from it and from normal
+## conversion of the same levels (benches/testmode.sp; figures in build/testmode)
+CODE ?= 512
+testmode: cosim
+	signoff sim $(CONFIG) testmode --corner typ --at tcode=$(CODE) --out build/testmode -j 1
+
+## the test-mode deck, generated (benches/testmode.sp)
+testmode_deck:
+	$(PYTHON) tools/testmode_deck.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-## the controller's self-checking Icarus bench (reset in mid-frame, valid, no X after reset)
-rtl:
+## the controller's self-checking Icarus bench (reset in mid-frame, valid, no X after reset),
+## its reset test, and the logic bench around an ideal converter
+rtl: logic
 	bash tests/rtl/run.sh
 	sh tests/rtl/reset_test.sh
+
+## the logic bench (row logic_bench): codes of a ramp, reset in mid-frame, test mode in and out,
+## err on an unresolved decision; fails here unless it prints failures = 0
+logic:
+	LOGIC_WORK=build/logic sh tests/rtl/logic_bench.sh
+	@grep -q '^failures = 0$$' build/logic/logic_tb.log || { echo "logic bench: failures" >&2; exit 1; }
 
 ## the controller through the kit's stock OpenROAD flow, slow and fast corners (build/flow)
 flow:

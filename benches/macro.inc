@@ -70,10 +70,22 @@ vclk clk 0 pulse(0 {vdd} 0 50p 50p {T/2-50p} {T})
 .param rst2_at=1 rst2_len={3*T}
 vrst rst_n 0 pwl(0 0 {trel} 0 {trel+0.1n} {vdd} {rst2_at} {vdd} {rst2_at+0.1n} 0
 + {rst2_at+rst2_len} 0 {rst2_at+rst2_len+0.1n} {vdd})
-vtst test 0 0
-vtc tc 0 0
+* Test pins, the same way: the test pin at test_on (0 or 1) from the start until test_off, low
+* after it; tcode on tc9..tc0. By default test is low throughout and the code 0.
+.param test_on=0 test_off=1 tcode=0
+vtst test 0 pwl(0 {test_on*vdd} {test_off} {test_on*vdd} {test_off+0.1n} 0)
+vtc9 tc9 0 {vdd*(floor(tcode/512)-2*floor(tcode/1024))}
+vtc8 tc8 0 {vdd*(floor(tcode/256)-2*floor(tcode/512))}
+vtc7 tc7 0 {vdd*(floor(tcode/128)-2*floor(tcode/256))}
+vtc6 tc6 0 {vdd*(floor(tcode/64)-2*floor(tcode/128))}
+vtc5 tc5 0 {vdd*(floor(tcode/32)-2*floor(tcode/64))}
+vtc4 tc4 0 {vdd*(floor(tcode/16)-2*floor(tcode/32))}
+vtc3 tc3 0 {vdd*(floor(tcode/8)-2*floor(tcode/16))}
+vtc2 tc2 0 {vdd*(floor(tcode/4)-2*floor(tcode/8))}
+vtc1 tc1 0 {vdd*(floor(tcode/2)-2*floor(tcode/4))}
+vtc0 tc0 0 {vdd*(tcode-2*floor(tcode/2))}
 
-xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test tc tc tc tc tc tc tc tc tc tc
+xdut vinp vinn vrefp vrefn vcm ibias clk rst_n test tc9 tc8 tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid tdout err vdda vssa vddd vssd aub_sar
 
 * The result as a number. Each bit is taken through a smooth logistic step (1/(1+exp)), not

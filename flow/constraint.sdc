@@ -7,9 +7,10 @@
 #  - outputs drive the phase generator and the DAC's switches through sg13g2_buf_2 cells
 #    and must settle within 5 ns of the clock edge that launches them; top_en is launched
 #    on the falling edge.
-#  - test and test_code are static in operation; they get 20 % of the period.
-#  - rst_n is asynchronous and passes a two-flop synchroniser: a bound of 5 ns to its
-#    registers, and no hold check. It is given an input delay too, so that check_setup
+#  - test and test_code are static in operation; they get 20 % of the period (test also passes
+#    a two-flop synchroniser; test_code is read at the frame boundary's edge alone).
+#  - rst_n is asynchronous and passes a two-flop synchroniser (and clears the test pin's): a
+#    bound of 5 ns to those registers, and no hold check. It is given an input delay too, so that check_setup
 #    finds every input constrained; the bound replaces the setup and recovery checks.
 # In a flow, this file is read again once the tree is built (clock_tree_built = 1); port
 # budgets then count from the registers' mean clock arrival at every corner.

@@ -29,8 +29,18 @@
 // err (DR-5): sticky until reset; set when a decision is registered while rdy = 0 (the
 // StrongARM had not resolved).
 //
-// Test mode: test, test_code and test_dout are kept on the port list; test mode is not
-// implemented yet and test_dout is 0.
+// Test mode: the test pin passes a two-flop synchroniser and is taken at each frame boundary
+// (the rising edge that starts cycle 0): a frame runs in the mode that the pin had at the
+// rising edge two before its boundary, so entering or leaving test mode in mid-frame takes
+// effect at a frame boundary. Frames start at the third rising edge after rst_n rises and
+// every 14 cycles after. A frame in test mode keeps the frame enables and puts test_code on
+// code_p (~test_code on code_n) for the whole frame; test_code is read at the boundary edge
+// alone, so a tester keeps it steady across that edge. Each decision of cycles 0..9 goes out
+// on test_dout at the rising edge that registers it (held until the next). valid falls at the
+// boundary that enters test mode and stays low; data keeps the last code converted. The first
+// frame after leaving test mode converts the sample taken at the end of the last test frame's
+// cycle 9, and valid rises with its code. err is judged in test mode as in conversion.
+// test_dout is 0 outside test mode. In reset the test mode is off.
 //
 // All outputs are flip-flop outputs.
 
@@ -65,10 +75,18 @@ module sar_ctrl (
     else        rst_sync <= {rst_sync[0], 1'b1};
   wire rst_s = rst_sync[1];  // low = reset
 
+  // Test pin synchroniser: test_s is the pin two rising edges ago.
+  logic [1:0] test_sync;
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) test_sync <= 2'b00;
+    else        test_sync <= {test_sync[0], test};
+  wire test_s = test_sync[1];
+
   // Frame state. cyc is the current cycle; running = 0 only in reset.
   logic [3:0] cyc;
   logic       running;
   logic       real_conv;   // this frame converts a sample (not the first frame after reset)
+  logic       test_mode;   // this frame runs in test mode
 
   wire [3:0] cyc_next = (!running || cyc == LAST) ? 4'd0 : cyc + 4'd1;
 
@@ -81,6 +99,8 @@ module sar_ctrl (
       running   <= 1'b0;
       cyc       <= 4'd0;
       real_conv <= 1'b0;
+      test_mode <= 1'b0;
+      test_dout <= 1'b0;
       track     <= 1'b0;
       settle    <= 1'b0;
       hold      <= 1'b0;
@@ -104,17 +124,32 @@ module sar_ctrl (
       if (running && cyc == LAST) real_conv <= 1'b1;
 
       if (cyc_next == 4'd0) begin
-        // MSB trial for the sample taken at the end of the last frame's cycle 9.
-        code_p <= MID;
-        code_n <= ~MID;
+        // Frame boundary: the mode of the frame that starts here.
+        test_mode <= test_s;
+        if (test_s) begin
+          // Test: the DAC on the pins' code for the whole frame; no code is valid.
+          code_p <= test_code;
+          code_n <= ~test_code;
+          valid  <= 1'b0;
+        end else begin
+          // MSB trial for the sample taken at the end of the last frame's cycle 9.
+          code_p    <= MID;
+          code_n    <= ~MID;
+          test_dout <= 1'b0;
+        end
       end else if (decide) begin
-        // Keep the trial bit on comp = 1, then try the next lower bit.
-        code_p <= trial(code_p, cyc, comp);
-        code_n <= ~trial(code_p, cyc, comp);
         if (real_conv && rdy !== 1'b1) err <= 1'b1;  // rdy low or unknown: unresolved
-        if (cyc == 4'd9) begin
-          data  <= trial(code_p, cyc, comp);
-          valid <= real_conv | valid;
+        if (test_mode) begin
+          // Test: the decision to the pin; the code stays.
+          test_dout <= comp;
+        end else begin
+          // Keep the trial bit on comp = 1, then try the next lower bit.
+          code_p <= trial(code_p, cyc, comp);
+          code_n <= ~trial(code_p, cyc, comp);
+          if (cyc == 4'd9) begin
+            data  <= trial(code_p, cyc, comp);
+            valid <= real_conv;
+          end
         end
       end
     end
@@ -134,10 +169,5 @@ module sar_ctrl (
   always_ff @(negedge clk or negedge rst_s)
     if (!rst_s) top_en <= 1'b1;
     else        top_en <= running && (cyc >= 4'd10) && (cyc <= 4'd12);
-
-  assign test_dout = 1'b0;
-
-  // test and test_code are reserved for the test mode (not implemented yet).
-  wire unused_test = test ^ (^test_code);
 
 endmodule

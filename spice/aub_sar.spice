@@ -2,9 +2,9 @@
 * Ports:
 *   vinp vinn      differential input, common mode vcm, full scale 1.0 Vpp differential
 *   vrefp vrefn    0.80 V / 0.30 V references (bench); vcm 0.55 V (bench); ibias 10 uA in (bench)
-*   clk            14 MHz clock; rst_n active-low reset; test, tc9..tc0 test mode (not built yet)
+*   clk            14 MHz clock; rst_n active-low reset; test, tc9..tc0 test mode and its DAC code
 *   d9..d0 valid   result (registered 14 cycles after its sampling edge, DR-6), valid flag
-*   test_dout      test-mode comparator stream (not built yet: 0)
+*   test_dout      test mode: each comparator decision, from the edge that registers it; 0 otherwise
 *   err            1 once a comparator decision was registered unresolved (DR-5), until reset
 *   vdda vssa      analog supply and ground; vddd vssd the controller's output buffers
 * The controller (rtl/sar_ctrl.sv) runs in ngspice's d_cosim under Icarus; its outputs reach the

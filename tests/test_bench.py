@@ -260,3 +260,60 @@ def test_ripple_mismatch_cut_log_fails_the_run(tmp_path, capsys):
     log.write_text(rm_case().replace("bench_done", "bench_cut"))
     assert bench.main(["bench", "ripple_mismatch", str(log)]) == 1
     assert "the run failed" in capsys.readouterr().err
+
+
+# --- testmode: a written log of the deck's measures (benches/testmode.sp) ---
+
+def log_of_testmode(tcode=512, first_one=4, first_code_up=4, n=8, valid_test=0.004, tdout_normal=0.003,
+                 bad_decision=None, done=True):
+    """Samples 0..n-1 rise from -1.4 to +1.4 LSB about the ideal transition of tcode and decide 1 from
+    sample first_one on; samples n..2n-1 go back down, converting to tcode from the sample that
+    is level first_code_up of the rising order on."""
+    step = 2.8 / (n - 1)
+    ideal = (tcode - 512) * LSB
+    levels = [ideal + (-1.4 + step * k) * LSB for k in range(n)]
+    lines = ["vdd_v = 1.2", "err_v = 0.005", f"tcode_v = {tcode}", f"valid_test = {valid_test}",
+             f"tdout_normal = {tdout_normal}"]
+    for j in range(n):
+        lines.append(f"vin{j} = {levels[j]}")
+        for c in range(10):
+            level = 1.2 if j >= first_one else 0.001
+            if bad_decision == (j, c):
+                level = 0.6
+            lines.append(f"d{j}_{c} = {level}")
+    for i, j in enumerate(range(n, 2 * n)):
+        k = n - 1 - i  # back down over the same levels
+        lines += [f"vin{j} = {levels[k]}", f"out{j} = {tcode if k >= first_code_up else tcode - 1}",
+                  f"valid{j} = 1.2"]
+    if done:
+        lines.append("bench_done = 1")
+    return "\n".join(lines) + "\n"
+
+
+def test_testmode_transitions_agree(capsys):
+    figures = bench.testmode(log_of_testmode())
+    assert figures["tcode"] == 512 and figures["stream_ones"] == 40
+    assert figures["transition_test_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["transition_conversion_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["transition_diff_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["step_lsb"] == pytest.approx(0.4)
+    assert "sample 4 at +0.200 LSB from the ideal transition of 512: 1111111111" in capsys.readouterr().out
+
+
+def test_testmode_transitions_one_step_apart():
+    figures = bench.testmode(log_of_testmode(tcode=300, first_code_up=5))
+    assert figures["transition_test_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["transition_conversion_lsb"] == pytest.approx(0.4)
+    assert figures["transition_diff_lsb"] == pytest.approx(0.4)
+
+
+@pytest.mark.parametrize("change, reason", [
+    ({"valid_test": 1.1}, "valid was high in test mode"),
+    ({"tdout_normal": 1.2}, "test_dout was high"),
+    ({"bad_decision": (2, 7)}, "neither 0 nor 1"),
+    ({"first_one": 8}, "never crosses"),
+    ({"done": False}, "bench_done"),
+])
+def test_testmode_runs_that_fail(change, reason):
+    with pytest.raises(Exception, match=reason):
+        bench.testmode(log_of_testmode(**change))

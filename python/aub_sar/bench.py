@@ -18,7 +18,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import codes
+from . import codes, transition as search
 from .spiceout import values
 
 
@@ -321,6 +321,69 @@ def reset_midframe(text):
     return out
 
 
+def _bit(value, vdd, name):
+    """A logic level read at a pin: 0 or 1, or the run fails when it sits between 0.3 and 0.7 vdd."""
+    if 0.3 * vdd < value < 0.7 * vdd:
+        raise RunFailed(f"{name} = {value:g} V is neither 0 nor 1")
+    return int(value > vdd / 2)
+
+
+def testmode(text, count=8):
+    """The DAC forced to tcode in test mode on a slow ramp across its transition, then the same
+    levels converted normally (benches/testmode.sp, from tools/testmode_deck.py).
+
+    Samples 0 .. count-1 are decided ten times each in test mode (d{j}_{c}, test_dout); samples
+    count .. 2 count-1 are converted (out{j}). The transition of tcode (code tcode - 1 to tcode) is
+    found from the stream (each decision with its sample's input at the pins) and from the codes
+    (code >= tcode), by the median-crossing search of aub_sar.transition.from_ramp, both in LSB
+    from its ideal place ((tcode - 512) LSB); transition_diff_lsb is their difference. The
+    resolution is the ramp's step between samples (step_lsb). The stream is printed, one line a
+    sample. The run fails on err = 1, on valid high in test mode, on test_dout high in normal
+    conversion, on a code not valid or not an integer, on a decision between the rails, or when
+    either ramp does not cross the transition.
+    """
+    names = [f"vin{j}" for j in range(2 * count)]
+    names += [f"d{j}_{c}" for j in range(count) for c in range(10)]
+    names += [f"{n}{j}" for n in ("out", "valid") for j in range(count, 2 * count)]
+    found = values(text, names + ["tcode_v", "valid_test", "tdout_normal", "err_v", "vdd_v"])
+    vdd = found["vdd_v"]
+    if found["err_v"] > vdd / 2:
+        raise RunFailed("the controller flagged an unresolved comparator decision (err = 1): the run is void (DR-5)")
+    if found["valid_test"] > vdd / 2:
+        raise RunFailed("valid was high in test mode")
+    if found["tdout_normal"] > vdd / 2:
+        raise RunFailed("test_dout was high in normal conversion")
+    invalid = [j for j in range(count, 2 * count) if found[f"valid{j}"] < vdd / 2]
+    if invalid:
+        raise RunFailed(f"code(s) {invalid} not marked valid when read")
+    tcode = int(round(found["tcode_v"]))
+    ideal = (tcode - codes.MID) * codes.LSB
+    inputs, stream, lines = [], [], []
+    for j in range(count):
+        bits = [_bit(found[f"d{j}_{c}"], vdd, f"d{j}_{c}") for c in range(10)]
+        inputs += [found[f"vin{j}"]] * 10
+        stream += bits
+        lines.append(f"stream: sample {j} at {(found[f'vin{j}'] - ideal) / codes.LSB:+.3f} LSB from the ideal "
+                     f"transition of {tcode}: {''.join(map(str, bits))}")
+    converted = [_integer_code(found[f"out{j}"], f"code{j}") for j in range(count, 2 * count)]
+    levels = [found[f"vin{j}"] for j in range(count, 2 * count)]
+    for j, (v, code) in enumerate(zip(levels, converted), count):
+        lines.append(f"conversion: sample {j} at {(v - ideal) / codes.LSB:+.3f} LSB: code {code}")
+    in_test = search.from_ramp(inputs, stream)
+    in_conversion = search.from_ramp(levels, [code >= tcode for code in converted])
+    samples = [found[f"vin{j}"] for j in range(count)]
+    for line in lines:
+        print(line)
+    return {
+        "tcode": tcode,
+        "step_lsb": (max(samples) - min(samples)) / (count - 1) / codes.LSB,
+        "stream_ones": sum(stream),
+        "transition_test_lsb": (in_test - ideal) / codes.LSB,
+        "transition_conversion_lsb": (in_conversion - ideal) / codes.LSB,
+        "transition_diff_lsb": abs(in_test - in_conversion) / codes.LSB,
+    }
+
+
 def _vcmt(text):
     """vcmt's lowest and highest level from the first frame on, in mV, where the deck measured them."""
     if "vcmt_min" not in text:
@@ -331,7 +394,8 @@ def _vcmt(text):
 
 def main(argv):
     benches = {"sine": sine, "dc_levels": dc_levels, "ripple": ripple, "ripple_mismatch": ripple_mismatch,
-               "startup": startup, "reset_midframe": reset_midframe, "transition": transition}
+               "startup": startup, "reset_midframe": reset_midframe, "transition": transition,
+               "testmode": testmode}
     if len(argv) < 2 or argv[1] not in benches:
         print(f"usage: python3 -m aub_sar.bench {{{'|'.join(benches)}}} [LOG]", file=sys.stderr)
         return 2
