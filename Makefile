@@ -11,7 +11,7 @@ PYTHON   ?= python3
 # the interpreter with KLayout's Python module (and gdstk), for the layout script
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all tables cosim synth logic_profile flow layout layout_gds typ corners mismatch test pytest rtl long crossings signoff pending clean
+.PHONY: all tables cosim synth logic_profile flow layout layout_gds typ corners mismatch model model_params test pytest rtl long crossings signoff pending clean
 
 all: cosim
 
@@ -56,6 +56,31 @@ corners: cosim
 ## the fixed-seed mismatch set on the track-and-hold and the comparator (offset row, 30 samples at typ)
 mismatch: cosim
 	signoff sim $(CONFIG) offset --corner typ
+
+## The real-number model (model/, around rtl/sar_ctrl.sv, in Icarus): 4096 samples of a -1 dBFS
+## sine at bin 1843 (SNDR), and a ramp over full scale, ~16 samples a code (INL, DNL).
+## MODEL_PARAMS defaults to the committed typical parameters, model/typ.params.
+MODEL_PARAMS ?= model/typ.params
+MODEL_SRC := model/tb_model.sv model/aub_sar_model.sv model/th_model.sv model/cdac_model.sv \
+             model/comp_model.sv rtl/sar_ctrl.sv
+build/model/tb_model.vvp: $(MODEL_SRC) model/params.svh
+	mkdir -p build/model
+	iverilog -g2012 -I model -o $@ $(MODEL_SRC)
+model: build/model/tb_model.vvp
+	@echo "== model: parameters $(MODEL_PARAMS)"; head -3 $(MODEL_PARAMS)
+	$(PYTHON) -m aub_sar.model check $(MODEL_PARAMS)
+	vvp -n build/model/tb_model.vvp +params=$(MODEL_PARAMS) +stim=sine +samples=4096 +bin=1843 \
+	  +dbfs=-1 +step_ps=1000 +out=build/model/sine.codes +vs_out=build/model/sine.vs
+	vvp -n build/model/tb_model.vvp +params=$(MODEL_PARAMS) +stim=ramp +samples=16384 +ramp_v=0.51 \
+	  +step_ps=50000 +out=build/model/ramp.codes
+	@echo "== model: figures of the real-number model with the parameters above; its noise is an"
+	@echo "   estimate (kT/C of Ch, Ce and the DAC's top plates, OTA and comparator noise as given)"
+	$(PYTHON) -m aub_sar.model analyse --sine build/model/sine.codes --samples 4096 --bin 1843 \
+	  --ramp build/model/ramp.codes --ramp-samples 16384
+
+## model/typ.params from model/typ_figures.txt and the netlists (generated; committed)
+model_params:
+	$(PYTHON) tools/model_params.py model/typ_figures.txt model/typ.params
 
 pytest:
 	$(PYTHON) -m pytest -q tests
