@@ -21,6 +21,10 @@
 * 1 Tohm from every node to ground (rshunt): the DAC's top plates and the track-and-hold's
 * islands have only off switches as DC paths (0.3 V / 1 Tohm is 0.3 pA: 0.3 uV on 1 pF a frame).
 .option reltol=1e-4 rshunt=1e12
+* Linear solver: KLU instead of ngspice's default Sparse 1.3 (3770 equations). The first 1.29 us
+* of sine at typ took 181 s against 236 s, with the same figures to the printed digit (scratch runs
+* of 2026-12-24).
+.option klu
 * The leaf cells come from signoff (the configuration's [[cell]] list); the parents are included.
 .include ../spice/th.spice
 .include ../spice/aub_sar.spice
