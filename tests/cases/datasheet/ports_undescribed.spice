@@ -1,0 +1,4 @@
+* Ports:
+*   vinp vinn      differential input
+.subckt macro vinp vinn vout
+.ends

@@ -148,6 +148,7 @@ across its transition: the stream printed, the transition found from it and from
 conversion of the same levels; not run yet), `make pending`,
 `make model` (the real-number model with `model/typ.params`: 4096 samples of a -1 dBFS sine at bin
 1843, and a ramp; prints sndr_db, inl_lsb, dnl_lsb), `make model_params` (regenerates `model/typ.params`).
+`make datasheet` (`doc/datasheet.md`, generated from the sources and a signoff build folder: `make datasheet SIGNOFF_BUILD=build/signoff RUN="CI run of ..."`; after `make plots`, the datasheet's PNGs in `doc/`, which needs matplotlib: `python3 -m pip install matplotlib`).
 
 ## Sign-off
 
