@@ -61,8 +61,9 @@ module th_model (
     v_last = vinp - vinn;
   end
 
+  // (a level held for longer than 1 ns, a step's level: no extrapolation)
   function automatic real vin_at(input real t);
-    if (t_last <= t_prev) vin_at = v_last;
+    if (t_last <= t_prev || t - t_last > 1.0e-9 || t_last - t_prev > 1.0e-9) vin_at = v_last;
     else vin_at = v_last + (v_last - v_prev) * (t - t_last) / (t_last - t_prev);
   endfunction
 

@@ -15,6 +15,7 @@ as its deck says (see there).
 """
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -328,11 +329,11 @@ def _bit(value, vdd, name):
     return int(value > vdd / 2)
 
 
-def testmode(text, count=8):
+def testmode(text, count=None):
     """The DAC forced to tcode in test mode on a slow ramp across its transition, then the same
     levels converted normally (benches/testmode.sp, from tools/testmode_deck.py).
 
-    Samples 0 .. count-1 are decided ten times each in test mode (d{j}_{c}, test_dout); samples
+    The sample count a mode is read from the log (vin0 .. vin{2 count - 1}). Samples 0 .. count-1 are decided ten times each in test mode (d{j}_{c}, test_dout); samples
     count .. 2 count-1 are converted (out{j}). The transition of tcode (code tcode - 1 to tcode) is
     found from the stream (each decision with its sample's input at the pins) and from the codes
     (code >= tcode), by the median-crossing search of aub_sar.transition.from_ramp, both in LSB
@@ -342,6 +343,10 @@ def testmode(text, count=8):
     conversion, on a code not valid or not an integer, on a decision between the rails, or when
     either ramp does not cross the transition.
     """
+    if count is None:
+        count = len(set(re.findall(r"^vin(\d+)\s*=", text, re.M))) // 2
+    if count < 2:
+        raise RunFailed("the log holds fewer than four sampled inputs (vinN)")
     names = [f"vin{j}" for j in range(2 * count)]
     names += [f"d{j}_{c}" for j in range(count) for c in range(10)]
     names += [f"{n}{j}" for n in ("out", "valid") for j in range(count, 2 * count)]

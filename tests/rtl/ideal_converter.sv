@@ -18,6 +18,7 @@ module ideal_converter #(
     input  logic       track,
     input  logic       hold,
     input  logic       comp_en,
+    input  logic       top_en,     // not used: the ideal DAC samples when hold falls
     input  logic [9:0] code_p,
     input  logic [9:0] code_n,
     input  real        vin,        // differential input, V

@@ -28,8 +28,8 @@ module logic_tb;
   real vin = 0.0;
 
   sar_ctrl dut (.*);
-  `CONVERTER conv (.clk, .init, .track, .hold, .comp_en, .code_p, .code_n, .vin, .unresolve,
-                   .comp, .rdy);
+  `CONVERTER conv (.clk, .init, .track, .hold, .comp_en, .top_en, .code_p, .code_n, .vin,
+                   .unresolve, .comp, .rdy);
 
   // Every output bit, as one vector (Icarus 13 reads $isunknown of a concatenation as unknown).
   wire [47:0] outs = {track, settle, hold, comp_en, top_en, init, code_p, code_n, data, valid,

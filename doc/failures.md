@@ -513,3 +513,16 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   code, one sigma. Open: the latch's threshold can only come from its decisions near a
   transition (quiet frames stepping the input, two to four more a sample, or a bisection on the
   transition decided earliest in the conversion); either costs frames over the plan's budget.
+
+## Design failures: the real-number model and the logic bench
+
+- **The model's track-and-hold extrapolated a held level.** Symptom: the logic bench around the
+  model's blocks (tests/rtl/model_converter.sv) gave codes 100 to 190 LSB off on its random
+  levels (a new level once a frame), while its slow ramp was within 4 LSB. Cause: th_model takes
+  the input at the sampling instant as the straight line through its last two refreshes, which
+  holds for an input refreshed every nanosecond but not for a level set several cycles before
+  the instant: the line ran through the previous frame's level. Fix: a level older than 1 ns,
+  or two refreshes more than 1 ns apart, is taken as held (no extrapolation); the bench then
+  met its checks with a code tolerance of 4 LSB (the model's offset and gain at the ends of the
+  ramp with model/typ.params), and the planted logic fault gave 14669 failures (logic bench
+  runs of 2026-12-24).
