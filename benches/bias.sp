@@ -1,4 +1,6 @@
-* bias: branch currents and levels (design review DR-1)
+* ----------------------------------------------------------------------------
+* bias.sp: branch currents and levels of the bias block
+* ----------------------------------------------------------------------------
 .include ../spice/bias.spice
 vdd vdda 0 {vdd}
 iin 0 ibias 10u

@@ -1,49 +1,32 @@
-* cdac_tran: capacitor DAC with ideal phases and codes, three sampled DC inputs
-* Each frame is 11 cycles (T = 71.43 ns) from t0 = 11 T * f:
-*   samp  high t0 + 1 ns .. t0 + 4 T      (bottom plates on thp/thn)
-*   sampt high t0 + 1 ns .. t0 + 3.5 T    (top plates on vcmt; opens at a falling clock edge,
-*                                          half a cycle before samp, DR-7)
-*   sampb high t0 + 4 T + 1 ns .. t0 + 11 T (reference switches enabled)
-*   codes D_j applied at t0 + (4 + j) T, j = 0..6, read at t0 + (4 + j) T + T/2 - 0.5 ns,
-*   the strobe instant. f0 (zero input): 0, 1023, 512, 511, 543, 544, 512; f1 and f2: the
-*   first six trials of the binary search for that input, then its ideal code (543, 51), so
-*   the top plates swing as in the converter (full-scale codes at a large input would take a
-*   top plate below vssa, where the off top-plate switch conducts).
-* Inputs v(thp) - v(thn) = 0, +31.5 LSB, -0.45 V around 0.55 V (ideal sources, 100 ohm, standing
-* for the T/H output). The preamp loads the top plates as in the converter.
-* Prints: dac_atten (a, full scale: codes 0 and 1023 of the zero-input frame), dac_atten_ss
-* (a about balance: codes 511, 512 at zero input), dac_err_lsb (worst |(v(dacp) - v(dacn)) /
-* a_ss - (Vdac(D) - vin)| in LSB at the codes next to balance, where the comparator decides),
-* dac_fs_dev_lsb (worst deviation from the full-scale line a (Vdac(D) - vin) over all codes), dac_cm_mv (worst top-plate common-mode move from vcmt),
-* top_min_v, top_max_v (top-plate swing), i_ref_ua (mean vrefp current), i_dac_ua (mean
-* vdda current of the DAC: logic and bootstraps), boot_stress_v (largest voltage across two
-* terminals of a bootstrap device or between a sampling switch's gate and its input, both
-* sides, over the run: XMBON gate-source cbp - gp and gate-drain g - gp, the capacitor cbp - cbm,
-* the switches' g - vin; it must stay within the supply), boot_vgs_v (least g - vin while samp
-* is high: the sampling switches' overdrive).
+* ----------------------------------------------------------------------------
+* cdac_tran.sp: capacitor DAC with ideal phases and codes, three sampled DC inputs
+* ----------------------------------------------------------------------------
 .include ../spice/cdac.spice
 .include ../spice/preamp.spice
 .param tclk = 71.43n
 vdd   vdda 0 {vdd}
-* references and common modes from the bench (5 ohm each, as in the architecture's bench)
+* references and common modes, 5 ohm each
 vrp   vrp0 0 0.80
 rrp   vrp0 vrefp 5
 vrn   vrn0 0 0.30
 rrn   vrn0 vrefn 5
 vct   vcmt 0 0.30
-* sampled input: frames f0 0 V, f1 +31.5 LSB (on the bridge's 543/544 transition), f2 -0.45 V (steps at the frame starts)
+* sampled input: frames f0 0 V, f1 +31.5 LSB (on the bridge's 543/544 transition), f2 -0.45 V,
+* around 0.55 V through 100 ohm (the T/H output)
 vin   vin 0 pwl(0 0 785.73n 0 786.23n 30.7617m 1571.46n 30.7617m 1571.96n -0.45)
 ethp  thp0 0 vol = '0.55 + 0.5*v(vin)'
 ethn  thn0 0 vol = '0.55 - 0.5*v(vin)'
 rthp  thp0 thp 100
 rthn  thn0 thn 100
-* phases, period 11 T = 785.73 ns
+* phases, frame 11 T = 785.73 ns: samp 1 ns .. 4 T, sampt 1 ns .. 3.5 T (opens half a cycle
+* before samp), sampb 4 T + 1 ns .. 11 T
 vsamp  samp  0 pulse(0 {vdd} 1n 0.1n 0.1n 284.62n 785.73n)
 vsampt sampt 0 pulse(0 {vdd} 1n 0.1n 0.1n 248.9n 785.73n)
 vsampb sampb 0 pulse(0 {vdd} 286.72n 0.1n 0.1n 498.71n 785.73n)
 vsamptb samptb 0 dc 0
-* codes per bit as PWL (p = D, n = ~D), 0.1 ns edges at the cycle starts; frames as above.
-* (Written out per bit: a B-source floor() of one code PWL made the run ~50x slower.)
+* codes per bit (p = D, n = ~D), D_j at (4 + j) T, read at the strobe instant (4 + j) T + T/2 - 0.5 ns
+* f0: 0, 1023, 512, 511, 543, 544, 512; f1, f2: six trials of the search, then the ideal code
+* (per bit: a B-source floor() of one code PWL ran ~50x slower)
 vcp9 cp9 0 pwl(0.00n {vdd} 285.72n {vdd} 285.82n 0 357.15n 0 357.25n {vdd} 500.01n {vdd} 500.11n 0 571.44n 0
 + 571.54n {vdd} 1928.61n {vdd} 1928.71n 0 2357.19n 0 2357.29n {vdd})
 vcp8 cp8 0 pwl(0.00n 0 357.15n 0 357.25n {vdd} 428.58n {vdd} 428.68n 0 500.01n 0 500.11n {vdd} 571.44n {vdd}
@@ -180,9 +163,7 @@ while m lt 6
   let m = m + 1
 end
 let dac_err_lsb = errmax
-* away from balance: worst deviation from the full-scale line (the preamp's gate capacitance
-* makes the top-plate parasitic nonlinear; at balance the top plates return to vcmt, so this
-* does not move the transitions)
+* away from balance: worst deviation from the full-scale line
 let fserr = 0
 let k = 0
 while k lt 21

@@ -1,19 +1,6 @@
-* comparator: preamp + StrongARM latch with an ideal 14 MHz strobe
-* The input is held at the DAC top-plate common mode (0.30 V) and changes at each rising clock
-* edge, as the DAC's code does; the strobe is high in the clock's low half (evaluate), as the
-* phase generator's strobe. Cycle k spans [k T, (k+1) T), strobe rises at k T + T/2.
-*   cycle 0: +100 mV  (large, the MSB trial)       q -> 1
-*   cycle 1: -0.5 mV  (after a large opposite one)  q -> 0
-*   cycle 2: +0.5 mV                                 q -> 1
-*   cycle 3: -100 mV                                 q -> 0
-*   cycle 4: +0.5 mV  (after a large opposite one)  q -> 1
-*   cycle 5: -0.244 mV (0.25 LSB)                    q -> 0
-*   cycle 6: +0.244 mV                               q -> 1
-* Prints: pre_gain (preamp differential gain from the two 0.5 mV cycles), pre_settle_ns (from
-* the input edge after -100 mV to the preamp output within 2 % of its value before the strobe),
-* tcq_ns (worst strobe-to-q delay over the 0.5 mV cycles), tcq_qlsb_ns (same at 0.25 LSB),
-* trdy_ns (worst strobe-to-rdy), rdy_pre_v (rdy in a precharge half, must be ~0), q_ok (1 when
-* every decision is as listed), i_pre_ua and i_latch_ua (mean supply currents).
+* ----------------------------------------------------------------------------
+* comparator.sp: preamp and StrongARM latch, ideal 14 MHz strobe, input at vcmt
+* ----------------------------------------------------------------------------
 .include ../spice/preamp.spice
 .include ../spice/latch.spice
 .param tclk = 71.43n
@@ -22,13 +9,14 @@ vdp  vdda_p 0 {vdd}
 vdl  vdda_l 0 {vdd}
 * bias: the bias block sinks 10 uA at ib
 ib   ib 0 dc 10u
-* differential input around vcmt: vid is a PWL, split +-vid/2
+* differential input around vcmt, one level a cycle (changes at k T, as the DAC's code):
+* +100 mV, -0.5 mV, +0.5 mV, -100 mV, +0.5 mV, -0.244 mV (0.25 LSB), +0.244 mV; q 1 0 1 0 1 0 1
 vid  vid 0 pwl(0 0.1 71.43n 0.1 71.93n -0.5m 142.86n -0.5m 143.36n 0.5m
 + 214.29n 0.5m 214.79n -0.1 285.72n -0.1 286.22n 0.5m 357.15n 0.5m 357.65n -0.244m
 + 428.58n -0.244m 429.08n 0.244m)
 ein  inp 0 vol = 'vcmt + 0.5*v(vid)'
 ein2 inn 0 vol = 'vcmt - 0.5*v(vid)'
-* strobe: high in the second half of every cycle
+* strobe: high in the second half of every cycle (evaluate), as the phase generator's
 vst  strobe 0 pulse(0 {vdd} 35.715n 0.2n 0.2n 35.5n 71.43n)
 xpre inp inn op on ib vdda_p 0 preamp
 xlat op on strobe q qb rdy vdda_l 0 latch

@@ -1,18 +1,8 @@
-* cosim_check: sar_ctrl in d_cosim (Icarus) with a behavioural track-and-hold and comparator
-*
-* The controller (rtl/sar_ctrl.sv through rtl/sar_ctrl_cosim.sv, compiled to
-* build/cosim/sar_ctrl.vvp) runs on a 14 MHz clock; rst_n is low for the first frame. The
-* analog side is ideal: vind is the differential input v(vinp) - v(vinn); a switch closed
-* by track and 1 pF hold it at the end of cycle 9 (the track-and-hold); a second switch
-* closed by top_en passes the held value to the DAC, which keeps it from the falling edge
-* inside cycle 13 while the next frame tracks and converts it (the capacitor DAC's
-* sampling); the DAC level is rebuilt from code_p, and a D flip-flop on the falling clock
-* edge is the strobed comparator (q = 1 when the DAC's sample is above its trial level).
-* rdy is tied high (always resolved).
-* Frame k tracks input level k; its code lands on data at the start of cycle 10 of frame
-* k+1 (DR-6). Prints code0..code3 (data, read as a number in cycle 12 of frames 1..4),
-* the expected codes, valid in the first frame (valid_first_v, must be 0) and err_v.
-* Every bridge delay is set (XSPICE defaults to 1 ns).
+* ----------------------------------------------------------------------------
+* cosim_check.sp: sar_ctrl in d_cosim (Icarus) around an ideal track-and-hold, DAC and comparator
+* ----------------------------------------------------------------------------
+* frame k tracks level k; its code lands on data at the start of cycle 10 of frame k+1;
+* rdy tied high; every bridge delay set (XSPICE default 1 ns)
 
 .param T=71.428n
 * leaves reset at the rising edge 17 T: rst_n rises at 14.25 T, two synchroniser flops
@@ -55,7 +45,7 @@ ebuf vhb 0 vh 0 1
 sdac vhb vs aten 0 swth
 cdac vs 0 1p
 
-* --- DAC trial level and strobed comparator ---
+* --- DAC trial level and strobed comparator: a D flip-flop on the falling clock, q = 1 above the trial ---
 bdac vdac 0 v = (512*v(acp9) + 256*v(acp8) + 128*v(acp7) + 64*v(acp6) + 32*v(acp5)
 + + 16*v(acp4) + 8*v(acp3) + 4*v(acp2) + 2*v(acp1) + v(acp0)) / 1024 - 0.5
 bcmp vcmp 0 v = v(vs) > v(vdac) ? 1 : 0

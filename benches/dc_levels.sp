@@ -1,11 +1,9 @@
-* dc_levels: eight DC levels across +-0.45 V, each within 2 LSB of ideal after removing the
-* mid-scale offset of the same run (row dc_levels, every corner)
-* Frame 0 after reset fills; frame 1 holds the reference +0.5 LSB, the centre of code 512, so
-* no reference sits on a transition (DR-5); frames 2..9 hold the eight levels at the centres of
-* codes 51, 182, 314, 446, 577, 709, 841, 972 (-0.45 V to +0.45 V in equal steps, each moved to its code's
-* centre). Each level is applied two cycles before its frame, while the track-and-hold holds.
-* The input is read at the pins when phi1e falls (DR-6); each code 14 cycles later. The post
-* subtracts the reference's offset and prints the worst error; it fails the run on err = 1.
+* ----------------------------------------------------------------------------
+* dc_levels.sp: eight DC levels across +-0.45 V, each within 2 LSB of ideal less the mid-scale offset
+* ----------------------------------------------------------------------------
+* frame 1: the reference, centre of code 512 (off any transition); frames 2..9: the centres of
+* codes 51, 182, 314, 446, 577, 709, 841, 972, each applied two cycles before its frame
+* input read at the pins when phi1e falls, each code 14 cycles later; err = 1 fails the run
 .param tend={F0+151*T} vripple=0 fripple=125k trip=0
 .include macro.inc
 vsp vsrcp 0 pwl(0 0.5502441 {F0+26*T} 0.5502441 {F0+26*T+1n} 0.3251465 

@@ -1,40 +1,12 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# offset.py: input-referred offset of the comparator path, one mismatch sample per call
+# ----------------------------------------------------------------------------
 """offset: input-referred offset of the comparator path, one mismatch sample per call.
 
-A command bench (signoff: "Scripts"). signoff sets SIGNOFF_DIR, SIGNOFF_HEADER (models of this
-corner with this sample's mismatch and seed), SIGNOFF_NETLIST (the cells cdac, preamp, latch)
-and SIGNOFF_SEED. Per sample (architecture, "Benches and the rows they serve": one T/H+DAC frame
-at zero input plus a bisection on preamp and latch alone, summed and referred to the input):
-
-1. Comparator: preamp + latch with a DC differential input vos around vcmt = 0.30 V; a
-   bisection in one ngspice run (alterparam + reset keep the run's mismatch sample) finds the
-   input at which q flips: vos_comp (at the comparator input, i.e. at the DAC top plates).
-2. DAC: cdac (preamp as its load) samples thp = thn = 0.55 V from ideal sources; after the
-   top-plate switch and then the sampling switches open, code 512 on the references gives the
-   residual r = v(dacp) - v(dacn) (ideally a * (Vdac(512) - 0) = 0); codes 0 and 1023 give the
-   attenuation a = (v(1023) - v(0)) / (1023/1024 V).
-3. Track-and-hold + DAC frame: bias, th (around th_core) under ideal frame phases,
-   inputs at vcm = 0.55 V through 50 ohm; one reset frame, then one frame (a second frame moved
-   the residual by 6 uV at typ, sample 2, so one frame has settled); cdac samples th's outputs
-   with ideal samp/sampb/sampt at code 512 and the preamp as its load. In cycle 0 of the next
-   frame r_th = v(dacp) - v(dacn) holds the T/H's held offset (times -a) and the DAC's own
-   residual. A 0.5 ns time step gave the same r_th within 0.3 uV as 0.05 ns (typ, sample 2);
-   a sample takes about 1 to 2 minutes in all.
-
-With preamp inp = dacn, inn = dacp, the comparator flips where dacn - dacp = vos_comp, i.e.
-where -a (Vdac - vin) - r = vos_comp, so the converter's input-referred offset is
-vin - Vdac = (vos_comp + r) / a, with r = r_th (or the DAC deck's res_512 under --without-th).
-Printed: offset_lsb (in LSB = 1.0 V / 1024 at the converter input), and beside it vos_comp_mv,
-dac_res_mv, dac_atten, and with the T/H th_dac_res_mv (r_th), th_held_mv (v(thp) - v(thn) just
-before sampt falls), th_res_in_mv ((r_th - res_512) / a, the T/H's part at the input).
-Each deck draws its own mismatch from the sample's seed (instances are drawn in deck order),
-so the three parts are independent draws of the same sample statistics, not the same devices.
-
-Exits non-zero when a simulation fails, a measure is missing, the bisection bracket does not
-hold or a decision is unresolved (rdy low). Usage: python3 benches/offset.py [--without-th]
-(--without-th: leave the track-and-hold out and use the DAC deck's residual, stated in the
-output; the bench's cell list then needs only cdac, preamp and latch; with the T/H it also
-needs bias and th_core, and spice/th.spice is included by path).
+A command bench: comparator (bisection on preamp and latch), DAC residual at code 512, and the
+track-and-hold + DAC frame at zero input, summed and referred to the input.
+Usage: python3 benches/offset.py [--without-th] (the DAC deck's residual in place of the T/H's).
 """
 import os
 import re
@@ -218,13 +190,8 @@ echo "atten = $&atten"
 
 
 def th_frame_deck(header, netlist, th_spice, vdd, nframes):
-    # One reset frame, then nframes frames at zero differential input (vinp = vinn = vcm
-    # through 50 ohm). th's phases follow the frame of the architecture, as in benches/th_tran.sp
-    # (phi1e falls at 10 T, phi1d 0.7 ns and phi1 1 ns later, phise at 11 T, phis in cycle 10,
-    # phi2 from 11 T + 2.5 ns to the frame end, c1/c2 in track). The DAC samples th's outputs:
-    # sampt 10.5 T .. 13.5 T, samp 11 T + 1 ns .. 14 T, sampb low 11 T .. 14 T + 1 ns; the code
-    # is 512 throughout, so in cycle 0 of the next frame the top plates show the residual.
-    # The preamp (biased from the bias block's ib_pre, as in the top level) is the DAC's load.
+    # one reset frame, then nframes frames at zero input; phases as in benches/th_tran.sp; code 512
+    # throughout, so in cycle 0 of the next frame the top plates show the residual; preamp as load
     cp = " ".join(f"code_p{i}" for i in range(9, -1, -1))
     cn = " ".join(f"code_n{i}" for i in range(9, -1, -1))
     codes = []

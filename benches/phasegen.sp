@@ -1,9 +1,8 @@
-* phasegen: edge order, non-overlap gaps and supply current (the project's rows, DR-6, DR-7)
-*
-* An ideal 14 MHz clock and ideal frame enables (as the controller makes them: each changes
-* 0.3 ns after its clock edge, 0.1 ns edges) drive phasegen; one reset frame, then two
-* frames, then the first cycle of a third. Every output carries 0.5 pF.
-* Times are taken at vdd/2. Frame 2 (cycles 14..27 after the reset frame) is measured.
+* ----------------------------------------------------------------------------
+* phasegen.sp: edge order, non-overlap gaps and supply current of the phase generator
+* ----------------------------------------------------------------------------
+* ideal clock and frame enables (0.3 ns after their edge, 0.1 ns edges), 0.5 pF on every output;
+* one reset frame, two frames, a cycle of a third; times at vdd/2, frame 2 measured
 .include ../spice/phasegen.spice
 
 .param T=71.428n td=0.3n tr=0.1n

@@ -1,14 +1,9 @@
-* power: the whole macro converting at 1 MS/s, analog, references and controller (row power, typ)
-* The macro runs as in every supply bench (benches/macro.inc) on a -1 dBFS 3/8 fs sine; beside
-* it, the synthesised controller (build/synth/sar_ctrl.spice, sg13g2_stdcell at transistor
-* level, made by `make synth`) runs on the same clock and reset and answers the macro's own
-* comparator decisions (xdut.comp, xdut.rdy), on a supply of its own, so its switching power is
-* counted: the macro's controller is in d_cosim and draws nothing. Power is the average over
-* two frames after reset of the power delivered by every bench source: the supply (vdda, vddd
-* and the output buffers), both references, vcm, the bias current, and the controller's supply.
-* The fixture's logic load (benches/logic_profile.inc, the chip's logic on the shared supply) is
-* not the macro's: the supply's power on its current (vdd, the source, times its average) is
-* taken out.
+* ----------------------------------------------------------------------------
+* power.sp: the whole macro converting a -1 dBFS 3/8 fs sine at 1 MS/s: analog, references, controller
+* ----------------------------------------------------------------------------
+* the synthesised controller (build/synth/sar_ctrl.spice, `make synth`) beside the macro, on its own
+* supply, answers the macro's decisions: its switching power is counted (d_cosim draws nothing)
+* power: mean over two frames after reset from every bench source, less the fixture's logic load
 .param fin={3/(8*14*T)} amp={0.5*10**(-1/20)} tend={F0+28*T+2n} vripple=0 fripple=125k trip=0
 .include macro.inc
 .include ../build/synth/sar_ctrl.spice

@@ -1,11 +1,8 @@
-* power_ctrl: the synthesised controller at transistor level, average supply power
-*
-* build/synth/sar_ctrl.spice (tools/synth_ctrl.sh: sar_ctrl on sg13g2_stdcell) on a 14 MHz
-* clock with its own supply vddd. rst_n is low for two cycles, the synchroniser takes two
-* more, and frames start at 5 T. The comparator answers a recorded pattern (the bits of
-* codes 718 and 305, one bit after each falling edge of cycles 0..9), rdy = 1, test = 0.
-* Outputs are unloaded (the lead's top level adds sg13g2_buf_2 cells, not counted here).
-* Prints ctrl_power_uw: average power from vddd over the two frames after reset.
+* ----------------------------------------------------------------------------
+* power_ctrl.sp: the synthesised controller at transistor level, average supply power
+* ----------------------------------------------------------------------------
+* build/synth/sar_ctrl.spice (tools/synth_ctrl.sh) on its own vddd; frames start at 5 T
+* outputs unloaded (the output buffers are not counted here)
 .include ../build/synth/sar_ctrl.spice
 
 .param T=71.428n F0={5*T}
@@ -15,7 +12,7 @@ vclk clk 0 pulse(0 {vdd} 0 50p 50p {T/2-50p} {T})
 vrst rst_n 0 pwl(0 0 {2.25*T} 0 {2.25*T+0.1n} {vdd})
 vrdy rdy 0 {vdd}
 vtst test 0 0
-* recorded comparator pattern, 0/1, scaled to the supply
+* recorded comparator pattern: the bits of codes 718 and 305, one after each falling edge of cycles 0..9
 vpat pat 0 pwl(0 0 393.854n 0 393.954n 1 465.282n 1 465.382n 0 536.710n 0 536.810n 1 608.138n 1 
 + 608.238n 1 679.566n 1 679.666n 0 750.994n 0 751.094n 0 822.422n 0 822.522n 1 893.850n 1 
 + 893.950n 1 965.278n 1 965.378n 1 1036.706n 1 1036.806n 0 1393.846n 0 1393.946n 0 1465.274n 0 

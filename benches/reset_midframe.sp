@@ -1,23 +1,10 @@
-* reset_midframe: rst_n asserted in the middle of a conversion; the frames after its release
-* convert correctly (DR-3: the controller leaves reset at a frame boundary)
-* After the fixture's reset, frame 0 samples level A and frame 1 converts it (its code, read in
-* cycle 10.5 of frame 1, shows that the macro converted before the reset). Frame 2 converts the
-* sample of frame 1 (level B): in its cycle 5, while the comparator is strobed (clock low), rst_n
-* falls for three cycles. Its release passes the controller's two-flop synchroniser, so the
-* first frame after the reset (F1) starts at the third rising edge after the release: with the
-* release 0.75 cycle after an edge, F1 = F0 + 39 T. Frame 0 after the release is again a fill
-* frame: it samples level C and frame 1 converts it; frame 1 samples level D, frame 2 converts
-* it. The levels sit at the centres of codes 700, 300, 150 and 880 (none on a transition, none
-* at the reset's mid-scale code 512, each far from the others, so a stale code is caught); each
-* is applied two cycles before its frame, while the track-and-hold holds (or is in reset).
-* valid must stay low from the reset until the first real conversion after it lands (cycle 10
-* of frame 1 after the release); the input is read at the pins when phi1e falls (DR-6), each
-* code 14 cycles later. The post (python/aub_sar/bench.py) checks the first sampling instant
-* after the release against F1 + 10 T, prints the codes and max_error_lsb (the codes after the
-* release against the ideal codes of their sampled inputs), and fails the run on err = 1 (DR-5),
-* on a code not valid when read, or on valid high between the reset and the first real code.
-* The second reset pulse is the fixture's (rst2_at, rst2_len), set after its .include: ngspice
-* keeps the last value of a .param, and the fixture's default puts the pulse after the run.
+* ----------------------------------------------------------------------------
+* reset_midframe.sp: rst_n asserted mid-conversion; the frames after its release convert correctly
+* ----------------------------------------------------------------------------
+* levels at the centres of codes 700, 300, 150, 880 (off any transition, off the reset's 512),
+* each two cycles before its frame; rst_n falls for three cycles in cycle 5 of frame 2, released
+* 0.75 cycle after an edge: first frame after it F1 = F0 + 39 T, a fill frame
+* the post (python/aub_sar/bench.py) checks the first sampling instant against F1 + 10 T and valid
 .param tend={F0+78*T} vripple=0 fripple=125k trip=0
 .include macro.inc
 .param trst={F0+33.75*T} rst2_at={trst} rst2_len={3*T} F1={F0+39*T}

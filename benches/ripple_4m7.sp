@@ -1,9 +1,8 @@
-* ripple_4m7: 30 mVpp 4.7 MHz ripple on the supply moves a held mid-scale code by 1 LSB peak or less
-* (row ripple_4m7, every corner). The input sits at +0.5 LSB, the centre of code 512. Frame 0
-* fills; frames 1 and 2 are quiet; the ripple starts on the supply source (before the shared
-* 1 ohm, so it reaches vdda and vddd alike) at the start of frame 3 and lasts through frame 10:
-* eight conversions. code_shift_lsb is the largest distance of a rippled code from the quiet
-* code; the post fails the run if the two quiet codes differ, on err = 1 or a code not valid.
+* ----------------------------------------------------------------------------
+* ripple_4m7.sp: 30 mVpp 4.7 MHz supply ripple moves a held mid-scale code by 1 LSB peak or less
+* ----------------------------------------------------------------------------
+* input at the centre of code 512; frames 1, 2 quiet; ripple on the supply source (before the
+* shared 1 ohm) from frame 3 through frame 10: eight conversions
 .param tend={F0+165*T} vripple=30m fripple=4.7meg trip={F0+42*T}
 .include macro.inc
 vsp vsrcp 0 {0.55+0.25*LSB}

@@ -1,65 +1,11 @@
-* ripple_mismatch: the ripple row with mismatch (second review, case 4): a held code re-centred
-* on the sample's own code, then 30 mVpp 125 kHz supply ripple over eight conversions.
-* Project row ripple_mismatch: code_shift_lsb <= 1 LSB at typ for each of two fixed-seed
-* mismatch samples (signoff draws the sample; the deck draws nothing itself).
-*
-* Why: without mismatch the two halves are equal and cancel common supply movement. With it,
-* the sample's offset moves the input away from the centre of its code: +0.5 LSB, the centre
-* of code 512 for an ideal converter, may sit on one of this sample's transitions, where the
-* smallest ripple flips the code. So the input is first moved to the centre of the code the
-* sample actually gives.
-*
-* Where the centre is. The code's two transitions are the sample's own: the track-and-hold's
-* held offset, the DAC's mismatch and the comparator's offset all move them. In one conversion
-* of code c, the DAC's trial level equals c's lower transition in the cycle of c's lowest 1 bit
-* (the last decision kept) and c's upper transition in the cycle of its lowest 0 bit (the last
-* decision dropped). The residual seen by the latch in those two cycles therefore measures the
-* input's distance to each transition. It is read at the preamplifier's output, pop - pon,
-* just before the strobe: there it holds the held sample, the DAC's levels and mismatch, the
-* preamplifier's own offset and its load mismatch (the comparator's largest offset term,
-* preamp.spice: 0.83 mV pair and 0.4 mV loads, one sigma, at its input), all amplified alike;
-* the top plates would leave the preamplifier's offset out. What is left out is the latch's own
-* offset divided by the preamplifier's gain: latch.spice gives 2.2 mV sigma for its input pair,
-* and in the macro at typ a code is about 6.1 mV at the preamplifier's output and 0.8 mV at its
-* input (scratch runs of this deck), so the pair alone moves the true centre by about 0.3 mV at
-* the preamplifier's input, a third of a code, one sigma; the cross-coupled pairs add to it.
-* The latch's decisions bound it only to the code itself, and finding it from codes would take
-* frames that the budget does not hold (about 11 a sample). The post checks what it can: the
-* quiet codes after re-centring must stay on the sample's code, and it prints the position
-* measured again on both quiet conversions after re-centring (at the preamplifier's output).
-* Open: a scratch check of the two samples at typ (this deck without ripple, the input stepped
-* by -0.5 .. +0.5 LSB, 0.2 apart, around the servo's centre; the latch's decisions against the
-* measured pop - pon) put the latch's threshold at +1.16 .. +2.42 mV (sample 1) and
-* -1.25 .. -0.10 mV (sample 2) at the preamplifier's output, so the servo's input sits at
-* 0.11 .. 0.31 (sample 1) and 0.51 .. 0.70 (sample 2) of the code from its lower transition,
-* not at 0.5 (Design failures, "ripple_mismatch: the servo leaves the latch out").
-* With D_lo > 0 and D_hi < 0 the two residuals, the input sits at p = D_lo / (D_lo - D_hi) of
-* the code from its lower transition; the servo moves the differential input by
-* (0.5 - p) * 1 LSB. Taking the code's width as 1 LSB leaves (0.5 - p) times its DNL: below
-* 0.1 of a code for a DNL under 0.2 LSB.
-*
-* The servo (ideal, outside the macro; nothing of it loads the macro: B-sources only read its
-* nodes). Ten ideal track-and-holds (sh0..sh9 on 1 pF) take pop - pon in the 7 ns that end
-* 1 ns before the clock's falling edge in each cycle of sample 1's conversion (frame 2); the
-* strobe follows that edge by about 0.3 ns. After the LSB decision (cycle 9; rdy rises within
-* 1 ns at typ) the decisions are bits 9..1 on the DAC's code lines and bit 0 on the latch's
-* held output; smooth steps of them pick the residuals of the lowest 1 and lowest 0 bits (dlo,
-* dhi). One more ideal track-and-hold (su on 1 pF) takes the correction 8 to 14 ns after that
-* clock edge and holds it to the end of the run (frozen; 1 pF on 1 Tohm droops by 1e-5 in the
-* run). Sample 2 is taken about 20 ns later (phi1e at the end of cycle 9): the 50 ohm sources
-* and the track-and-hold follow a step of at most 0.5 mV well within that; the post prints the
-* held outputs' steps from sample 1 to 2 and from 2 to 3 to show it.
-*
-* Frames (F0 + 14 k T starts frame k; sample k is taken at the end of cycle 9 of frame k and
-* converted in cycles 0..9 of frame k+1): sample 0 fills; sample 1 is quiet and measured;
-* samples 2 and 3 are quiet after re-centring (their conversions end at F0 + 65.5 T); the
-* ripple starts at the sampling edge of sample 4 (F0 + 66 T), on the supply source before the
-* shared 1 ohm as in `ripple`; samples 4..11 are the eight rippled conversions. One frame more
-* than `ripple` (13.2 us against 12.2): the first quiet frame measures.
-* The post (python/aub_sar/bench.py, ripple_mismatch) prints code_shift_lsb, the largest
-* distance of a rippled code from the quiet code, and the position in the code before and
-* after re-centring; it fails the run when the three quiet codes differ, on err = 1, on a code
-* not valid, on a measure missing, or when the servo's timing or correction is not as above.
+* ----------------------------------------------------------------------------
+* ripple_mismatch.sp: supply ripple on a mismatch sample, the held code re-centred on its own code
+* ----------------------------------------------------------------------------
+* 30 mVpp 125 kHz over eight conversions; signoff draws the sample, the deck draws nothing
+* re-centring: the residuals pop - pon before the strobes of the lowest 1 bit (dlo) and lowest
+* 0 bit (dhi) put the input at p = dlo / (dlo - dhi) of its code; the servo adds (0.5 - p) LSB
+* the latch's own offset is left out (Design failures, "ripple_mismatch: the servo leaves the latch out")
+* sample 0 fills, 1 measured, 2 and 3 quiet after re-centring, ripple from sample 4 (F0 + 66 T)
 .param tend={F0+179*T} vripple=30m fripple=125k trip={F0+66*T}
 .include macro.inc
 
@@ -67,7 +13,7 @@
 bsp vsrcp 0 v = {0.55+0.25*LSB} + 0.5*v(corr)
 bsn vsrcn 0 v = {0.55-0.25*LSB} - 0.5*v(corr)
 
-* --- the servo ---
+* --- the servo: ideal, outside the macro (B-sources only read its nodes) ---
 * The latch's input: pop - pon (q = 1 when pop > pon: the input above the trial level).
 bdpre dpre 0 v = v(xdut.pop) - v(xdut.pon)
 * Ideal switch: 100 ohm on 1 pF (0.1 ns), open 1e15 ohm.

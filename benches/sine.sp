@@ -1,11 +1,8 @@
-* sine: the whole macro converts 8 samples of a coherent -1 dBFS sine at 3/8 fs
-* Row sine (and the project's sine_typ): eight codes within 3 LSB of the ideal code of the
-* input at each sampling instant. The instant is phi1e falling in each frame, measured (DR-6);
-* the input is read at the macro's pins at that instant. Frame 0 after reset is the fill frame;
-* samples 1..8 are taken in frames 1..8, and sample k's code is read in cycle 10.5 of frame
-* k+1, 14 cycles after its sampling edge. The post (python/aub_sar/bench.py) computes the
-* ideal codes and the worst error, and fails the run on err = 1 (DR-5) or a code not valid.
-* fin = 3/8 fs: 3 periods in 8 samples; amplitude -1 dBFS of 1.0 Vpp differential.
+* ----------------------------------------------------------------------------
+* sine.sp: the whole macro converts 8 samples of a coherent -1 dBFS sine at 3/8 fs
+* ----------------------------------------------------------------------------
+* sampling instant: phi1e falling in each frame, input read at the pins then; sample k's code
+* read in cycle 10.5 of frame k+1; the post (python/aub_sar/bench.py) gives the worst error
 .param fin={3/(8*14*T)} amp={0.5*10**(-1/20)} tend={F0+140*T} vripple=0 fripple=125k trip=0
 .include macro.inc
 vsp vsrcp 0 sin(0.55 {amp/2} {fin} {F0} 0 20)

@@ -1,58 +1,14 @@
 #!/usr/bin/env python3
-# ------------------------------------------------------------------------------------------------
-# stability.py: loop gain of the track-and-hold core th_core, track and hold, differential and
-# common mode (Tian's method), with a charge-step cross-check of the hold margin.
-# ------------------------------------------------------------------------------------------------
-"""stability: OTA loop margins on th_core itself, schematic or extracted (design review DR-13).
+# ----------------------------------------------------------------------------
+# stability.py: OTA loop margins of the track-and-hold core th_core, schematic or extracted
+# ----------------------------------------------------------------------------
+"""stability: OTA loop margins on th_core itself, schematic or extracted.
 
-A command bench (signoff: "Scripts"). signoff sets SIGNOFF_DIR, SIGNOFF_HEADER (models of the
-corner, vdd) and SIGNOFF_NETLIST: th_core, flat and extracted (with bias in the macro's
-configuration), or the leaf cells ota, cmfb and th_net, over which spice/th_core.spice is then
-read from the project by path (a schematic run).
-
-1. The th_core netlist is flattened (x1/n becomes x1_n, as in signoff's extraction, so the
-   schematic and the extracted core carry the same net names).
-2. Transient: th_core with its loop-break ports joined (vxp, vxn, cmfb, as th joins them), reset
-   for 0.3 us, then one frame of 14 T (track 10 T with the CMFB refreshed, settle, hold 3 T), as
-   the th_core_hold bench. Read: each bootstrap capacitor's voltage (th_net_bsw's Cb, the
-   cap_cmim between NAME_ct and NAME_cb) at the end of track and in mid-hold. In mid-hold (12 T)
-   a differential charge step (a 0.2 ns current pulse, +-10 fC into vxp/vxn) moves the held
-   output by ~10 mV a side; its overshoot gives a two-pole estimate of the hold margin.
-3. AC, one deck a configuration (track, hold): a copy of the flat netlist with each bootstrap
-   capacitor replaced by a DC source at its transient voltage of that configuration, the phases
-   as DC levels, c1 = c2 = init = 0 (the CMFB as in settle and hold: Cc connected, Cs open),
-   0.8 pF per side for the DAC. Four copies of the core, each with its own bias: differential
-   voltage and current injection, common-mode voltage and current injection, at the loop-break
-   ports (probe sources between vxp_net/vxp_g, vxn_net/vxn_g and cmfb_cap/cmfb_g). One ac sweep
-   carries all four injections, so one operating point serves them; `op` on the same deck prints
-   it and checks it first (output CM within 0.1 V of vcm in every copy, the copies within 0.1 mV
-   of each other); it must converge as a DC operating point (no transient op is accepted here).
-   T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook's double injection as Tian's method); the margin
-   is 180 deg plus T's phase where |T| falls through 0 dB.
-   Cross-check (not a row): the charge step's output follows T/(1+T) of the hold loop; its
-   overshoot Mp gives zeta = -ln Mp / sqrt(pi^2 + ln^2 Mp) and, for a two-pole loop,
-   PM = atan(2 zeta / sqrt(sqrt(1 + 4 zeta^4) - 2 zeta^2)). A charge step rather than a current
-   step: a current step at the virtual ground ramps the output, whose slope follows T/(1+T).
-4. DC-only paths by net name on the islands that only capacitors reach (DR-2; Design
-   failures, "Stability operating point set by leakage" and "stability at slow_cold"):
-   vx_net to vcmi + (own out - other out)/2; cmfb_cap to out CM - vcm + vbcm; the CMFB's Cs
-   plates (xcm_ap, xcm_an to vcm; xcm_bp, xcm_bn to vbcm); in hold also xnet_hbp/hbn to vcmi.
-   Each is 1 Mohm at the operating point and 1 Tohm in the ac sweep (ngspice's resistor takes
-   a separate small-signal value, `R a b 1e6 ac=1e12`): 1 Mohm holds the islands against the
-   off switches' leakage, and the loop gain sees the plan's 1 Tohm.
-
-Bias: with the macro's cells, one bias block a copy fed 10 uA (as the macro); with --ideal-bias
-(the drawn core's configuration, which holds th_core alone) vcmi = 0.30 V, 10 uA sunk from
-ib_ota, vbcm from a replica of the bias block's Mbcm (2.5 uA into w=4.45u l=2u), as th_core_hold.
-
-Prints the rows' figures pm_track_deg, pm_hold_deg, cm_pm_track_deg, cm_pm_hold_deg, and beside
-them ugf_*_mhz, t_1k_*_db (loop gain at 1 kHz, where the capacitors, not the 1 Tohm paths, set
-the feedback factor; the off switches' leakage still makes a low corner there, near 1 kHz at
-fast_hot), the operating point (ocm_*_v, cmfb_*_v, vx_*_v,
-fold_vds_track_v, load_vsd_track_v, tail_vsd_track_v), the bootstrap voltages (vboot_*_min_v,
-vboot_*_max_v) and the step's step_overshoot_pct and pm_hold_step_deg (not a row).
-Exits non-zero, with no row figure, when a simulation fails, an operating point is off or a
-measure is missing.  Usage: python3 benches/stability.py [--ideal-bias]
+A command bench: loop gain in track and hold, differential and common mode (Tian's method), with
+a charge-step cross-check of the hold margin; the islands that only capacitors reach get DC-only
+paths, 1 Mohm at the operating point and 1 Tohm in ac (Design failures, "Stability operating
+point set by leakage").
+Usage: python3 benches/stability.py [--ideal-bias] (vcmi, vbcm and ib_ota ideal, as th_core_hold).
 """
 import math
 import os
@@ -65,10 +21,10 @@ T = 71.4286e-9          # clock period
 R = 0.3e-6              # reset
 T_TRACK = R + 10 * T - 1e-9    # end of track, before phi1e falls
 T_STEP = R + 12 * T            # mid-hold: bootstrap read 1 ns before, charge step at
-T_END = R + 13.5 * T - 1e-9    # held value read here (before the DAC's top plates open, DR-7)
+T_END = R + 13.5 * T - 1e-9    # held value read here (before the DAC's top plates open)
 Q_STEP = 10e-15         # charge a side
 TP_STEP = 0.2e-9        # pulse width
-RDC = "1e6 ac=1e12"     # DC-only paths (DR-2): 1 Mohm at the operating point, 1 Tohm in ac
+RDC = "1e6 ac=1e12"     # DC-only paths: 1 Mohm at the operating point, 1 Tohm in ac
 NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 COPIES = ("dv", "di", "cv", "ci")
 

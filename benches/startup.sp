@@ -1,12 +1,8 @@
-* startup: from the supply ramp, the track-and-hold output common mode within 10 mV of its
-* target and the first code within 2 LSB (row startup, every corner)
-* The supply ramps from 0 at t = 0 (tramp) in 100 ns (tsup); rst_n is low from the start of the
-* ramp for a frame, released at trel = 14.25 T; the controller leaves reset at F0 = 17 T, which
-* the fixture derives from trel (DR-12). The input is held at +0.40 V (second review, case 5:
-* a large input, so a false first code marked valid is caught). The output common mode
-* (thp + thn)/2 - vcm is read at the end of reset and at the end of each hold; codes and valid
-* in cycle 10.5 of frames 1..5. The post takes settle_us from the ramp to the later of the
-* common mode staying within 10 mV and the first valid code, which must be within 2 LSB.
+* ----------------------------------------------------------------------------
+* startup.sp: from the supply ramp, output common mode within 10 mV and the first code within 2 LSB
+* ----------------------------------------------------------------------------
+* supply ramp 100 ns; rst_n low a frame, released at trel = 14.25 T (F0 = 17 T); input +0.40 V,
+* large, so a false first code marked valid is caught; settle_us: ramp to the later of CM and code
 .param tend={F0+81*T} vripple=0 fripple=125k trip=0
 .include macro.inc
 .param tsup=100n trel={14.25*T}

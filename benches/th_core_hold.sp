@@ -1,15 +1,8 @@
-* th_core_hold: the drawn track-and-hold core alone (th_core, extracted where drawn), one frame
-* after reset with a DC input: output common mode and held error at the end of hold, and the
-* core's supply current while it holds.
-* th_core's loop-break ports are joined here as th joins them (vxp, vxn, cmfb).
-* Levels are ideal: vcm 0.55 V, vcmi 0.30 V (the bias block's ~0.3 V, DR-1), 10 uA sunk from
-* ib_ota; vbcm from a replica of the bias block's (2.5 uA into w=4.45u l=2u, as Mbcm).
-* Reset (init and phi2 high) for R = 0.3 us, then one frame of 14 T (T = 71.4286 ns): track
-* for 10 T with the CMFB refreshed every clock, settle to 11 T, hold to 14 T; the held value
-* is read at 13.5 T - 1 ns, before the DAC's top plates would open (DR-7). Input: +0.2 V
-* differential about vcm through 50 ohm per side; 0.8 pF per side stands for the DAC.
-* Prints cm_hold_v, held_err_mv (held differential minus the input's) and i_core_ua (average
-* supply current of the core over the hold).
+* ----------------------------------------------------------------------------
+* th_core_hold.sp: the drawn track-and-hold core alone, one frame after reset, DC input
+* ----------------------------------------------------------------------------
+* loop-break ports joined as th joins them; ideal levels (vcm 0.55 V, vcmi 0.30 V, 10 uA from
+* ib_ota, vbcm from a replica of Mbcm); held value read at 13.5 T - 1 ns; 0.8 pF a side for the DAC
 .param T=71.4286n R=0.3u tr=0.1n
 vdd vdda 0 {vdd}
 vhalf vhalf 0 {vdd/2}

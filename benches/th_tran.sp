@@ -1,15 +1,8 @@
-* th_tran: track-and-hold alone, ideal frame phases, held differential error per frame
-* Frame = 14 cycles of T = 71.4286 ns (1 us). Reset (init, phi2 high) for the first frame,
-* then NF = 6 frames. Sampling instant: phi1e falling at 10 T. The held value is read at
-* 13.5 T - 1 ns, just before the DAC's top plates open (sampt falls at 13.5 T, DR-7).
-* Input: differential vd = 0.15 V + 0.30 V sin(2 pi 375 kHz t), vcm = 0.55 V, 50 ohm per
-* side. Load: 0.8 pF per side (stands for the DAC), always connected.
-* Prints err_f<k> in mV (held minus sampled input, frame k), vd_f<k> in V (sampled input),
-* held_err_mv (worst residual after removing a straight-line gain/offset fit over the
-* frames), lag_ns and held_err_lag_mv (a diagnostic fit that also removes a fixed
-* input-to-held delay, held = vin(t_s - lag)), cm_hold_v (worst frame's
-* output CM in hold, the frame with the largest |CM - 0.55|), i_th_ua (average supply
-* current of th and its bias over the last frame).
+* ----------------------------------------------------------------------------
+* th_tran.sp: track-and-hold alone, ideal frame phases, held differential error per frame
+* ----------------------------------------------------------------------------
+* reset frame, then NF = 6 frames; sampling at 10 T, held value read at 13.5 T - 1 ns (before
+* sampt falls); 0.8 pF a side for the DAC
 .include ../spice/bias.spice
 .include ../spice/ota.spice
 .include ../spice/cmfb.spice
@@ -23,7 +16,7 @@ iin 0 ibias 10u
 vcm vcm 0 0.55
 vpre ib_pre vdda 0
 xb ibias vcm ib_ota ib_pre vcmi vcmt vbcm vdda 0 bias
-* --- input ---
+* --- input: vd = 0.15 V + 0.30 V sin(2 pi 375 kHz t) about 0.55 V, 50 ohm a side ---
 vsp srcp 0 sin(0.625 0.15 375k 0 0 0)
 vsn srcn 0 sin(0.475 0.15 375k 0 0 180)
 rsp srcp vinp 50

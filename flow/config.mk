@@ -1,5 +1,7 @@
-# sar_ctrl on ihp-sg13g2 through the kit's stock OpenROAD flow (ORFS); flow/run.sh passes
-# this file as DESIGN_CONFIG. Paths count from the project's root, exported by flow/run.sh.
+# ----------------------------------------------------------------------------
+# config.mk: sar_ctrl on ihp-sg13g2 through the kit's stock OpenROAD flow (ORFS)
+# ----------------------------------------------------------------------------
+# flow/run.sh passes this file as DESIGN_CONFIG; paths from the project's root, exported by flow/run.sh
 export DESIGN_NAME     = sar_ctrl
 export DESIGN_NICKNAME = sar_ctrl
 export PLATFORM        = ihp-sg13g2

@@ -1,5 +1,6 @@
-# After the clock tree: read the SDC again so that port budgets count from the tree's mean
-# arrival, then repair setup and hold at both corners and legalise.
+# ----------------------------------------------------------------------------
+# post_cts.tcl: after the clock tree: SDC read again, setup and hold repaired at both corners, legalised
+# ----------------------------------------------------------------------------
 set ::clock_tree_built 1
 read_sdc $::env(SAR_CTRL_SDC)
 repair_timing_helper

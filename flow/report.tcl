@@ -1,4 +1,6 @@
-# Read sar_ctrl's routed design at one corner alone (flow/run.sh runs this once a corner):
+# ----------------------------------------------------------------------------
+# report.tcl: read sar_ctrl's routed design at one corner alone (flow/run.sh runs it once a corner)
+# ----------------------------------------------------------------------------
 # one Liberty, parasitics extracted from the routing with the platform's OpenRCX rules and
 # scaled by REPORT_RC (1.11 at slow, 0.89 at fast: max and min RC about 11 % from the rules'
 # nominal, as sign-off's timing of IHP layouts takes them), the project's SDC with the tree

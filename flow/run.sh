@@ -1,10 +1,10 @@
 #!/bin/sh
-# Route sar_ctrl (rtl/sar_ctrl.sv) through the kit's stock OpenROAD flow (ORFS, platform
-# ihp-sg13g2, DESIGN_CONFIG flow/config.mk), then read the routed design at the slow and at
-# the fast corner alone (flow/report.tcl) and print
-#   route_violations, setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
-# Results go under ${FLOW_WORK:-build/flow}. Run from the project's root. Exits non-zero when
-# any step fails or a figure cannot be read.
+# ----------------------------------------------------------------------------
+# run.sh: route sar_ctrl through the kit's stock OpenROAD flow and report both corners
+# ----------------------------------------------------------------------------
+# ORFS, platform ihp-sg13g2, DESIGN_CONFIG flow/config.mk; flow/report.tcl at each corner alone
+# results under ${FLOW_WORK:-build/flow}; run from the project's root; exits non-zero when a
+# step fails or a figure cannot be read
 set -eu
 : "${FLOW_HOME:?FLOW_HOME is not set (the ORFS flow folder)}"
 command -v openroad >/dev/null || { echo "openroad not found" >&2; exit 1; }

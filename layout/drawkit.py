@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# drawkit.py: what the layout scripts share
+# ----------------------------------------------------------------------------
 """drawkit: what the layout scripts share.
 
 - the kit's KLayout PCells (sg13_lv_nmos/pmos, cap_cmim, rppd, ptap1, ntap1), made with KLayout's

@@ -1,25 +1,12 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# th_core.py: the drawn core of the track-and-hold, ota, cmfb and th_net in one cell
+# ----------------------------------------------------------------------------
 """th_core: the drawn core of the track-and-hold (ota, cmfb and th_net in one cell).
 
-Run with KLayout's Python module at hand ($PYTHON_EXE) and gdstk:
-    $PYTHON_EXE layout/th_core.py
-Writes build/layout/th_core.gds (and the kit's PCells it used, build/layout/th_core_pcells.gds)
-and a picture of the layout, doc/th_core_layout.png.
-
-The devices and their nets are read from the schematics (spice/th_core.spice and the three leaf
-blocks), so each drawn terminal lands on the net that the schematic gives it. Floor plan, from the
-bottom (half p at the left, half n its mirror image at the right):
-  1. Ch and Ce, with dummy plates (both plates on vssa) at their outer edges;
-  2. short NMOS: network switches and two bootstrap circuits; the CMFB's NMOS switches;
-  3. tall NMOS: the other two bootstrap circuits and the four bootstrapped signal switches; the
-     OTA's sinks, cascodes and bias diodes, common-centroid, in the middle;
-  4. short PMOS: bootstrap PMOS, Mch and Msw in a well on their ct each; the CMFB's PMOS;
-  5. the bootstrap capacitors; the OTA's PMOS mirror array (tail, loads, cascode loads and bias
-     diodes), common-centroid;
-  6. the OTA's input pair ABBA BAAB, the two rppd bias resistors beside it;
-  7. C3 and Cf with dummy plates; the CMFB's Cc and Cs (stubs down into the channel below).
-vxp and vxn (and every p/n pair) see equal wiring; the summing-node, Ch-Ce and CMFB nets take the
-channel tracks that no phase or bootstrap stub crosses (layout/README.md).
+Run: $PYTHON_EXE layout/th_core.py (KLayout's Python module and gdstk); writes
+build/layout/th_core.gds, build/layout/th_core_pcells.gds and doc/th_core_layout.png.
+Devices and nets from the schematics; the floor plan in layout/README.md.
 """
 import argparse
 import re
@@ -147,7 +134,7 @@ def net_partners(devs):
 
 
 # ------------------------------------------------------------------------------------------
-# the plan
+# the floor plan
 # ------------------------------------------------------------------------------------------
 
 BSW = ["XMcb", "XMpg1", "XMpg2", "XMin", "XMgc", "XMgd"]   # a bootstrap switch's small NMOS

@@ -1,7 +1,6 @@
-* vcmt_split.inc: the body of the vcmt_split decks (long/vcmt_split.sp, the macro's own supply
-* network and logic load; long/vcmt_split_ideal.sp, the supply ideal; long/vcmt_split_stiff.sp,
-* vcmt held ideal). DR-15: how much of vcmt's movement is the DAC's top-plate charge at each
-* sampt and how much the shared supply's bounce (doc/vcmt.md).
+* ----------------------------------------------------------------------------
+* vcmt_split.inc: the body of the vcmt_split decks: top-plate charge against supply bounce on vcmt
+* ----------------------------------------------------------------------------
 * The sine bench's input (-1 dBFS, 3/8 fs) for four frames: the fill frame and samples 1 and 2,
 * whose codes are read 14 cycles after their sampling edges.
 * vcmt is made against vssa (60 kohm and 3.75 pF to vssa in the bias block): vcmtl = vcmt - vssa

@@ -1,4 +1,6 @@
-* vcmt_split: vcmt over four frames of the sine input with the macro's supply network and the
-* chip's logic load (benches/macro.inc as every whole-macro bench); outside CI (DR-15)
+* ----------------------------------------------------------------------------
+* vcmt_split.sp: vcmt over four frames of the sine input, the macro's supply network and logic load
+* ----------------------------------------------------------------------------
+* outside CI
 .include vcmt_split.inc
 .end

@@ -1,7 +1,7 @@
-* vcmt_split_ideal: as vcmt_split, with the supply ideal: vdda, vddd, vssa and vssd driven
-* straight from ideal sources (the same 10 ns ramp), so the 1 ohm network carries no drop and
-* the logic load (logic_profile.inc, vddd to vssd) and the output buffers move nothing; what is
-* left of vcmt's movement is the DAC's own (top-plate charge at sampt); outside CI (DR-15)
+* ----------------------------------------------------------------------------
+* vcmt_split_ideal.sp: as vcmt_split with the supply ideal: what is left of vcmt's movement is the DAC's
+* ----------------------------------------------------------------------------
+* vdda, vddd, vssa, vssd straight from ideal sources (same 10 ns ramp); outside CI
 .include vcmt_split.inc
 vida vdda 0 pwl(0 0 {tsup} {vdd})
 vidd vddd 0 pwl(0 0 {tsup} {vdd})

@@ -1,68 +1,27 @@
-// sar_ctrl: the SAR controller of aub_predictive_sar (synthesisable SystemVerilog).
-//
-// One conversion frame is 14 cycles of the 14 MHz clock (cycles 0..13). Cycle k starts on
-// the rising clock edge; the comparator is strobed by the phase generator in the low half
-// of cycles 0..9, and its decision is registered on the next rising edge.
-//
-//   cycle   0..9    track = 1, comp_en = 1: bits 9..0 of the PREVIOUS frame's sample
-//   cycle   10      settle = 1; bit 0 registered at its start, data and valid updated
-//   cycle   11..13  hold = 1
-//   top_en  rises on the falling edge inside cycle 10, falls on the falling edge inside
-//           cycle 13 (design review DR-7: the DAC top plates open half a cycle before
-//           samp, phi2 and phi1 change).
-//
-// Latency (DR-6): the sample taken when phi1e falls at the end of cycle 9 of frame n is
-// converted in cycles 0..9 of frame n+1 and lands on data at the rising edge that starts
-// cycle 10 of frame n+1, 14 cycles after its sampling edge.
-//
-// Reset: rst_n low asserts reset at once (asynchronous); its release passes a two-flop
-// synchroniser. In reset: init = 1 (the phase generator puts the track-and-hold in its hold
-// configuration from init), hold = 0 and top_en = 1: the DAC's bottom plates sit on the
-// references at mid code and its top plates at vcmt, so no plate floats and the sampling
-// switches' bootstraps charge; every other phase enable 0, code at mid scale, valid = 0,
-// err = 0. top_en falls on the first falling edge after the release, half a cycle before
-// cycle 0, as at the end of every frame. The first cycle after reset is cycle 0 (a frame
-// boundary).
-// The frame that tracks right after reset converts nothing real, so valid rises only at
-// the end of the second frame's conversion, and err is only judged in real conversions.
-//
-// err (DR-5): sticky until reset; set when a decision is registered while rdy = 0 (the
-// StrongARM had not resolved).
-//
-// Test mode: the test pin passes a two-flop synchroniser and is taken at each frame boundary
-// (the rising edge that starts cycle 0): a frame runs in the mode that the pin had at the
-// rising edge two before its boundary, so entering or leaving test mode in mid-frame takes
-// effect at a frame boundary. Frames start at the third rising edge after rst_n rises and
-// every 14 cycles after. A frame in test mode keeps the frame enables and puts test_code on
-// code_p (~test_code on code_n) for the whole frame; test_code is read at the boundary edge
-// alone, so a tester keeps it steady across that edge. Each decision of cycles 0..9 goes out
-// on test_dout at the rising edge that registers it (held until the next). valid falls at the
-// boundary that enters test mode and stays low; data keeps the last code converted. The first
-// frame after leaving test mode converts the sample taken at the end of the last test frame's
-// cycle 9, and valid rises with its code. err is judged in test mode as in conversion.
-// test_dout is 0 outside test mode. In reset the test mode is off.
-//
-// All outputs are flip-flop outputs.
+// ----------------------------------------------------------------------------
+// sar_ctrl.sv: SAR controller of aub_predictive_sar, frames of 14 cycles of the 14 MHz clock
+// ----------------------------------------------------------------------------
+// all outputs are flip-flop outputs; the first frame after reset converts nothing (valid 0)
 
 module sar_ctrl (
     input  logic       clk,
     input  logic       rst_n,
-    input  logic       test,
-    input  logic [9:0] test_code,
-    input  logic       comp,
-    input  logic       rdy,
-    output logic       track,
-    output logic       settle,
-    output logic       hold,
-    output logic       comp_en,
-    output logic       top_en,
-    output logic       init,
-    output logic [9:0] code_p,
+    input  logic       test,       // test mode, synchronised, taken at each frame boundary
+    input  logic [9:0] test_code,  // DAC code in test mode, read at the boundary edge alone
+    input  logic       comp,       // decision, strobed in the low half of cycles 0..9
+    input  logic       rdy,        // latch resolved; 0 at a registering edge sets err
+    output logic       track,      // cycles 0..9: bits 9..0 of the previous frame's sample
+    output logic       settle,     // cycle 10
+    output logic       hold,       // cycles 11..13; 0 in reset
+    output logic       comp_en,    // cycles 0..9
+    output logic       top_en,     // falling edge in cycle 10 to falling edge in cycle 13; 1 in reset
+    output logic       init,       // 1 in reset
+    output logic [9:0] code_p,     // trial code; test_code in test mode; mid scale in reset
     output logic [9:0] code_n,
-    output logic [9:0] data,
-    output logic       valid,
-    output logic       test_dout,
-    output logic       err
+    output logic [9:0] data,       // at the start of cycle 10, 14 cycles after its sampling edge
+    output logic       valid,      // low in test mode and until the first real conversion
+    output logic       test_dout,  // each decision in test mode, at its registering edge; else 0
+    output logic       err         // sticky until reset
 );
 
   localparam logic [3:0] LAST = 4'd13;          // last cycle of a frame

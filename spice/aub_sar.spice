@@ -1,23 +1,16 @@
-* aub_sar: the whole aub_predictive_sar macro. Parent level: not a listed cell; decks include it.
-* Ports:
-*   vinp vinn      differential input, common mode vcm, full scale 1.0 Vpp differential
-*   vrefp vrefn    0.80 V / 0.30 V references (bench); vcm 0.55 V (bench); ibias 10 uA in (bench)
-*   clk            14 MHz clock; rst_n active-low reset; test, tc9..tc0 test mode and its DAC code
-*   d9..d0 valid   result (registered 14 cycles after its sampling edge, DR-6), valid flag
-*   test_dout      test mode: each comparator decision, from the edge that registers it; 0 otherwise
-*   err            1 once a comparator decision was registered unresolved (DR-5), until reset
-*   vdda vssa      analog supply and ground; vddd vssd the controller's output buffers
-* The controller (rtl/sar_ctrl.sv) runs in ngspice's d_cosim under Icarus; its outputs reach the
-* analog blocks and the pins through sg13g2_buf_2 cells on vddd/vssd. Bridge delays are set (10 ps):
-* XSPICE's default of 1 ns would shift every edge. Comparator: preamp inp = dacn, inn = dacp, so
-* the latch's q = 1 means the input is above the DAC's trial level (the controller keeps the bit).
+* ----------------------------------------------------------------------------
+* aub_sar.spice: the aub_predictive_sar macro, 10-bit 1 MS/s fully differential SAR ADC
+* ----------------------------------------------------------------------------
+* Parent level, not a listed cell: decks include it.
 .subckt aub_sar vinp vinn vrefp vrefn vcm ibias clk rst_n test tc9 tc8 tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 valid test_dout err vdda vssa vddd vssd
 
 * --- analog blocks ---
+* vinp/vinn 1.0 Vpp differential at vcm; vrefp/vrefn 0.80 V / 0.30 V; ibias 10 uA in
 Xbias ibias vcm ib_ota ib_pre vcmi vcmt vbcm vdda vssa bias
 Xth vinp vinn thp thn vcm vcmi vbcm ib_ota phi1 phi1b phi1e phi1eb phi1d phi1db
 + phis phisb phise phiseb phi2 phi2b c1 c1b c2 c2b init initb vdda vssa th
+* comparator: preamp inp = dacn, inn = dacp, so q = 1 keeps the trial bit
 Xdac thp thn dacp dacn vrefp vrefn vcmt cp9_a cp8_a cp7_a cp6_a cp5_a cp4_a cp3_a cp2_a cp1_a cp0_a
 + cn9_a cn8_a cn7_a cn6_a cn5_a cn4_a cn3_a cn2_a cn1_a cn0_a samp sampb sampt samptb vdda vssa cdac
 Xpre dacn dacp pop pon ib_pre vdda vssa preamp
@@ -26,12 +19,10 @@ Xpg clk init_a track_a settle_a hold_a comp_en_a top_en_a
 + phi1 phi1b phi1e phi1eb phi1d phi1db phis phisb phise phiseb phi2 phi2b
 + c1 c1b c2 c2b samp sampb sampt samptb strobe strobeb init initb vdda vssa phasegen
 
-* --- the controller in d_cosim: one input vector, two output vectors (rtl/sar_ctrl_cosim.sv:
-*     ngspice's Icarus shim passes a port as one 32-bit word, so 39 outputs are 26 + 13,
-*     listed one after the other in one bracket) ---
-* Pins (clock, reset, test) through one threshold: a band would make each edge X for a moment,
-* and Verilog takes 0 -> X and X -> 1 as two edges. comp and rdy, read only at clock edges, keep
-* a band, so the latch's slow crossings make no event chatter.
+* --- controller (rtl/sar_ctrl_cosim.sv) in d_cosim under Icarus ---
+* one input vector, two output vectors: Icarus passes a port as one 32-bit word, 39 outputs = 26 + 13
+* pins through one threshold (a band gives Verilog two edges, 0 -> X -> 1); comp and rdy,
+* read at clock edges only, keep a band against the latch's slow crossings
 Actl_pin [clk rst_n test tc9 tc8 tc7 tc6 tc5 tc4 tc3 tc2 tc1 tc0]
 + [z_clk z_rst_n z_test z_tc9 z_tc8 z_tc7 z_tc6 z_tc5 z_tc4 z_tc3 z_tc2 z_tc1 z_tc0] aub_sar_adc_pin
 Actl_cmp [comp rdy] [z_comp z_rdy] aub_sar_adc_cmp
@@ -46,7 +37,7 @@ Actl_out [z_track z_settle z_hold z_comp_en z_top_en z_init z_cp9 z_cp8 z_cp7 z_
 + a_cp2 a_cp1 a_cp0 a_cn9 a_cn8 a_cn7 a_cn6 a_cn5 a_cn4 a_cn3 a_cn2 a_cn1 a_cn0 a_d9 a_d8 a_d7
 + a_d6 a_d5 a_d4 a_d3 a_d2 a_d1 a_d0 a_valid a_tdout a_err] aub_sar_dac
 
-* --- output buffers on the logic supply ---
+* --- output buffers, sg13g2_buf_2 on vddd/vssd ---
 XB_track track_a a_track vddd vssd sg13g2_buf_2
 XB_settle settle_a a_settle vddd vssd sg13g2_buf_2
 XB_hold hold_a a_hold vddd vssd sg13g2_buf_2
@@ -73,6 +64,7 @@ XB_cn3 cn3_a a_cn3 vddd vssd sg13g2_buf_2
 XB_cn2 cn2_a a_cn2 vddd vssd sg13g2_buf_2
 XB_cn1 cn1_a a_cn1 vddd vssd sg13g2_buf_2
 XB_cn0 cn0_a a_cn0 vddd vssd sg13g2_buf_2
+* d9..d0, valid: result, registered 14 cycles after its sampling edge
 XB_d0 d0 a_d0 vddd vssd sg13g2_buf_2
 XB_d1 d1 a_d1 vddd vssd sg13g2_buf_2
 XB_d2 d2 a_d2 vddd vssd sg13g2_buf_2
@@ -84,10 +76,12 @@ XB_d7 d7 a_d7 vddd vssd sg13g2_buf_2
 XB_d8 d8 a_d8 vddd vssd sg13g2_buf_2
 XB_d9 d9 a_d9 vddd vssd sg13g2_buf_2
 XB_valid valid a_valid vddd vssd sg13g2_buf_2
+* test_dout: each decision in test mode, else 0; err: 1 once a decision registered unresolved, until reset
 XB_tdout test_dout a_tdout vddd vssd sg13g2_buf_2
 XB_err err a_err vddd vssd sg13g2_buf_2
 .ends aub_sar
 
+* bridge delays 10 ps (XSPICE default 1 ns would shift every edge)
 .model aub_sar_adc_pin adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 .model aub_sar_adc_cmp adc_bridge in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p
 .model aub_sar_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p

@@ -1,12 +1,8 @@
-* cmfb: switched-capacitor common-mode feedback of the OTA.
-* Cc (0.3 pF per side) from each output to cmfb sense the output CM and hold the
-* level shift vcm - vbcm; Cs (0.1 pF per side) are charged to vcm - vbcm during c1 and
-* shared with Cc during c2. Refreshed every clock during track (c1 high half, c2 low
-* half), static in settle and hold (both low), preset while init is high: outputs tied
-* to vcm, cmfb to vbcm, Cs to vcm/vbcm (design review DR-3, DR-8). Steady state:
-* out CM = vcm + (cmfb - vbcm), so the OTA sits at vcm when its Mcm gates need vbcm.
-* Switches are transmission gates: the Cs plates carry small charges (0.1 pF), so even the
-* slow_cold mid-rail TG (181 kohm um at 0.55 V, tables) settles 0.1 pF in 4.5 ns at 4 um.
+* ----------------------------------------------------------------------------
+* cmfb.spice: switched-capacitor common-mode feedback of the OTA
+* ----------------------------------------------------------------------------
+* out CM = vcm + (cmfb - vbcm); refreshed every clock in track (c1, c2), static in settle
+* and hold, preset by init; transmission gates (slow_cold mid-rail 181 kohm um, tables)
 .subckt cmfb outp outn cmfb vcm vbcm c1 c1b c2 c2b init initb vdda vssa
 * sense / hold capacitors, 0.3 pF = 14.1 x 14.1 um (cap_cmim, top plate first)
 XCcp outp cmfb cap_cmim w=14.1u l=14.1u
@@ -49,5 +45,5 @@ XN14 outp init vcm vssa sg13_lv_nmos w=8u l=0.13u ng=2
 XP14 outp initb vcm vdda sg13_lv_pmos w=16u l=0.13u ng=4
 XN15 outn init vcm vssa sg13_lv_nmos w=8u l=0.13u ng=2
 XP15 outn initb vcm vdda sg13_lv_pmos w=16u l=0.13u ng=4
-* Wire loads: from the extraction of the drawn core (th_core); no estimates here.
+* wire loads: from the extraction of the drawn core (th_core)
 .ends cmfb

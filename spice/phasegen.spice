@@ -1,30 +1,8 @@
-* phasegen: non-overlapping phase generator of aub_predictive_sar (sg13_lv, transistor level).
-*
-* Inputs: clk (bench clock), and the controller's buffered outputs rst (= its init), track,
-* settle, hold, comp_en, top_en. Outputs: every phase p with its complement pb.
-*
-* Edge order (the frame of the architecture, "Frame" table, and design review DR-6, DR-7):
-*   start of cycle 10  phi1e falls (sampling instant), then phi1d (>= 0.5 ns), then phi1
-*                      (a buffer of phi1d, so never before it); phis rises >= 1 ns after phi1
-*                      falls (MOSFET-Only Predictive Track and Hold Circuit, Section 3.2.4:
-*                      bottom plate first, delayed cut-off of the input).
-*   start of cycle 11  phise falls, then phis (phis is gated by phise), then phi2 >= 1 ns later.
-*   start of cycle 0   phi2 falls; phi1e, phi1d, phi1, phise rise >= 1 ns after it.
-*   c1 = track and clk high, c2 = track and clk low, each gated by the other's delayed bar.
-*   samp = hold, sampb its non-overlapping complement; sampt = top_en; strobe = comp_en and
-*   clk low; init = rst.
-* Every gap is an output edge fed back through a delay cell (pg_dly) into the gate of the
-* phase that must follow, so the order is set by logic and the delay sets only the gap.
-* The feedback is taken at the bar output after the final driver, so the load's edge is
-* inside the loop.
-*
-* settle is not used by the logic: phis = not track and not hold and phise ready, which is
-* settle in every frame, and its falling edge must come from phise (not from settle) so
-* that phise always falls first. The pin is kept for the fixed port list.
-*
-* Open (reported): c1's rising edge at the start of cycle 10 is gated by track, which falls
-* only after the controller's clock-to-output delay; c1 waits for c2's bar plus pg_dly
-* (about 1.5 ns at typ), which is the margin against that delay.
+* ----------------------------------------------------------------------------
+* phasegen.spice: non-overlapping phase generator of aub_predictive_sar, sg13_lv
+* ----------------------------------------------------------------------------
+* each gap: an output's bar, after its final driver, fed back through a delay cell into
+* the gate of the phase that follows; logic sets the order, the delay only the gap
 
 .subckt phasegen clk rst track settle hold comp_en top_en
 + phi1 phi1b phi1e phi1eb phi1d phi1db phis phisb phise phiseb phi2 phi2b
@@ -43,7 +21,7 @@ xice  comp_en cen vdda vssa pg_inv wn=0.3u wp=0.7u
 xice2 cen  ce   vdda vssa pg_inv wn=0.3u wp=0.7u
 xite  top_en ten vdda vssa pg_inv wn=0.3u wp=0.7u
 xite2 ten  te   vdda vssa pg_inv wn=0.3u wp=0.7u
-* settle: a load equal to one input inverter, so the pin sees what the others see
+* settle: unused by the logic (phis falls from phise); a load equal to one input inverter
 xist  settle stn vdda vssa pg_inv wn=0.3u wp=0.7u
 
 * --- track group: waits for phi2 off (its bar, delayed) ---
@@ -84,6 +62,8 @@ xa2   g2n g2 vdda vssa pg_inv wn=0.7u wp=1.6u
 xo2   g2 phi2 phi2b vdda vssa pg_out
 
 * --- CMFB refresh clocks: c1 = track, clk high; c2 = track, clk low; non-overlapping ---
+* c1's rise at cycle 10 waits for c2's bar plus pg_dly (~1.5 ns at typ): the margin against
+* the controller's clock-to-output delay on track
 xdc2  c2b c2ok vdda vssa pg_dly
 xdc1  c1b c1ok vdda vssa pg_dly
 xgc1  tr ck c2ok gc1n vdda vssa pg_nand3

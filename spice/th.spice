@@ -1,7 +1,8 @@
-* th: the track-and-hold, the drawn core th_core with its loop-break ports joined.
-* Not a listed cell: decks include it after th_core (schematic, or its extraction).
-* th_core's OTA is inverting from each summing node (vxp drives the OTA's inn, vxn its
-* inp), so thp - thn = A (vxn - vxp).
+* ----------------------------------------------------------------------------
+* th.spice: the track-and-hold, the drawn core th_core with its loop-break ports joined
+* ----------------------------------------------------------------------------
+* not a listed cell: decks include it after th_core (schematic or extraction)
+* thp - thn = A (vxn - vxp): vxp drives the OTA's inn, vxn its inp
 .subckt th vinp vinn thp thn vcm vcmi vbcm ib_ota phi1 phi1b phi1e phi1eb phi1d phi1db
 + phis phisb phise phiseb phi2 phi2b c1 c1b c2 c2b init initb vdda vssa
 Xcore vinp vinn thp thn vcm vcmi vbcm ib_ota phi1 phi1b phi1e phi1eb phi1d phi1db

@@ -1,12 +1,8 @@
-* th_core: the drawn core of the track-and-hold: th_net, ota and cmfb placed and wired in one
-* layout (architecture, "Blocks, ports and budgets"; design review DR-13). Its ports are those
-* of th, plus the loop-break ports of the stability bench, which th joins:
-*   vxp_net / vxp_g   summing node p: network side (Ce, C3, Cf switches) / the OTA's gate (inn)
-*   vxn_net / vxn_g   summing node n: network side / the OTA's gate (inp)
-*   cmfb_cap / cmfb_g CMFB node: capacitor side (Cc, Cs switches, preset) / the OTA's Mcm gates
-* The three leaf subcircuits stay in their own files (spice/th_net.spice, spice/ota.spice,
-* spice/cmfb.spice); a deck includes them with this one. phis and phisb reach th_net's ports,
-* which no device uses (see th_net).
+* ----------------------------------------------------------------------------
+* th_core.spice: the drawn core of the track-and-hold, th_net, ota and cmfb in one layout
+* ----------------------------------------------------------------------------
+* leaves in spice/th_net.spice, spice/ota.spice, spice/cmfb.spice; a deck includes them too
+* loop-break ports of the stability bench: *_net / *_cap network side, *_g the OTA's gates
 .subckt th_core vinp vinn thp thn vcm vcmi vbcm ib_ota phi1 phi1b phi1e phi1eb phi1d phi1db
 + phis phisb phise phiseb phi2 phi2b c1 c1b c2 c2b init initb
 + vxp_net vxp_g vxn_net vxn_g cmfb_cap cmfb_g vdda vssa

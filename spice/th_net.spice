@@ -1,35 +1,13 @@
-* th_net: the predictive correlated-double-sampling network of the track-and-hold
-* (MOSFET-Only Predictive Track and Hold Circuit, Sections 3.2.2-3.2.4; architecture
-* "The predictive track-and-hold"). Half circuit p (n mirrors it, inputs swapped):
-*   Ch (2 pF): plate a (signal) and plate hb; Ce (2 pF): vx and plate eb.
-*   C3 (0.5 pF): opposite input (permanently) and plate c3x; Cf (0.5 pF): plates cfa, cfx.
-*   track  (phi1, phi1d, phi1e, phise): a = vin (bootstrapped), hb = vcmi, eb = vcmi,
-*          c3x = vx, Cf from vx to out: out follows vin (C3 from the opposite input).
-*   sample : phi1e falls first: hb floats, Ch keeps vin - vcmi (bottom-plate sampling,
-*          Section 3.2.4); phi1d opens the input 0.5 ns later.
-*   settle (phise only; phi1, phi1d, phi1e low): Cf stays in feedback, C3 leaves vx, the
-*          input is off: the OTA settles on frozen charge; phise falls at the start of
-*          cycle 11 and stores the settled error vx - vcmi on Ce.
-*   hold   (phi2): a = out (bootstrapped), hb = eb: Ch in series with Ce around the OTA,
-*          out = vin + (vx_hold - vx_settle) = vin + (out_settle - out_hold)/A.
-*          C3 (c3x = vcmi) and Cf (cfa = vin, cfx = vcmi) precharge for the next track.
-*   reset  (init, with phi2 high): vx and eb tied to vcmi as well (DR-3); the bootstrap
-*          caps of the track switches charge while their phases are low, those of the phi2
-*          switches start themselves (Mch conducts while their gate is low).
-* Ports phis/phisb: settle is phise high with phi1/phi1d/phi1e low, so this network uses
-* no phis switch; the ports stay for the fixed port list (both only load the phase buffers'
-* wiring). Port order fixed by the project's port list.
-* On-resistance at slow_cold (ss, 1.08 V, -40 C): bootstrapped NMOS with vgs = 0.95 vdd:
-* 1.13 kohm um at 0.3 V, 1.23 kohm um at 0.5 V, 1.39 kohm um at 0.8 V (DC deck
-* build/scratch_th/ron.sp, run at slow_cold); the boosted gate here reaches ~0.85 vdd, so
-* take ~1.4 kohm um mid-scale. Plain NMOS at 0.3 V, gate at vdd: 3.36 kohm um (tables,
-* build/tables/summary.txt, slow_cold ron at 0.3 V).
+* ----------------------------------------------------------------------------
+* th_net.spice: predictive correlated-double-sampling network of the track-and-hold
+* ----------------------------------------------------------------------------
+* MOSFET-Only Predictive Track and Hold Circuit, Sections 3.2.2-3.2.4; half p below, n mirrors it
+* hold: Ch in series with Ce around the OTA, out = vin + (out_settle - out_hold)/A
+* phis, phisb unused (settle is phise with phi1, phi1d, phi1e low)
+* ron at slow_cold: bootstrapped ~1.4 kohm um mid-scale, plain NMOS at 0.3 V 3.36 kohm um (tables)
 
-* Clock-boosted bootstrapped NMOS switch (Mixed Signal Electronic Circuits, Lecture 4,
-* bootstrapped switches): Cb charged to vdd while phi is low, put between src and the
-* switch gate while phi is high: vgs ~ vdd Cb/(Cb + Cgate + Cpar) ~ 0.85 vdd at any src.
-* src: the driving side (input source or OTA output); drn: the capacitor side.
-* No device sees more than ~vdd across its gate oxide (Mpg2 keeps pg at src while on).
+* clock-boosted bootstrapped NMOS switch (Mixed Signal Electronic Circuits, Lecture 4):
+* vgs ~0.85 vdd at any src; src the driving side, drn the capacitor side; oxide <= ~vdd
 .subckt th_net_bsw src drn phi phib vdda vssa w=10u cbw=11.5u
 XCb ct cb cap_cmim w={cbw} l={cbw}
 XMcb cb phib vssa vssa sg13_lv_nmos w=1u l=0.13u
@@ -42,7 +20,7 @@ XMin cb g src vssa sg13_lv_nmos w=2u l=0.13u
 XMgc g vdda gm vssa sg13_lv_nmos w=1u l=0.13u
 XMgd gm phib vssa vssa sg13_lv_nmos w=1u l=0.13u
 XMs drn g src vssa sg13_lv_nmos w={w} l=0.13u
-* Wire loads: from the extraction of the drawn core (th_core); no estimates here.
+* wire loads: from the extraction of the drawn core (th_core)
 .ends th_net_bsw
 
 .subckt th_net vinp vinn outp outn vxp vxn vcmi phi1 phi1b phi1e phi1eb phi1d phi1db
@@ -78,7 +56,7 @@ XMfcp cfxp phi2 vcmi vssa sg13_lv_nmos w=2u l=0.13u
 * reset: vx and eb to vcmi (init), 2 um
 XMrxp vxp init vcmi vssa sg13_lv_nmos w=2u l=0.13u
 XMrep ebp init vcmi vssa sg13_lv_nmos w=2u l=0.13u
-* Wire loads: from the extraction of the drawn core (th_core); no estimates here.
+* wire loads: from the extraction of the drawn core (th_core)
 * ---------------- half n ----------------
 XChn hbn an cap_cmim w=36.5u l=36.5u
 XCen vxn ebn cap_cmim w=36.5u l=36.5u
@@ -97,5 +75,5 @@ XMfxn cfxn phise vxn vssa sg13_lv_nmos w=2u l=0.13u
 XMfcn cfxn phi2 vcmi vssa sg13_lv_nmos w=2u l=0.13u
 XMrxn vxn init vcmi vssa sg13_lv_nmos w=2u l=0.13u
 XMren ebn init vcmi vssa sg13_lv_nmos w=2u l=0.13u
-* Wire loads: from the extraction of the drawn core (th_core); no estimates here.
+* wire loads: from the extraction of the drawn core (th_core)
 .ends th_net

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# conftest.py: the project's python/ on the path, the cases folder
+# ----------------------------------------------------------------------------
 import sys
 from pathlib import Path
 

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_bench.py: the whole-macro benches' post-processing
+# ----------------------------------------------------------------------------
 """The whole-macro benches' post-processing: figures from a log, and runs that must fail."""
 
 import re

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_codes.py: ideal codes, transitions and the transition search
+# ----------------------------------------------------------------------------
 """Ideal codes, transitions and the transition search."""
 
 import pytest

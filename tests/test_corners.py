@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_corners.py: worst-corner selection
+# ----------------------------------------------------------------------------
 """Worst-corner selection on unequal corner values, given in both orders."""
 
 import math

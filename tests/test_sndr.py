@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_sndr.py: FFT SNDR on synthetic sines of known SNDR
+# ----------------------------------------------------------------------------
 """FFT SNDR on synthetic sines of known SNDR."""
 
 import math

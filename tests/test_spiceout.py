@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_spiceout.py: the ngspice reader
+# ----------------------------------------------------------------------------
 """The ngspice reader: whole output reads, truncated output fails."""
 
 import pytest

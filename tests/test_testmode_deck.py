@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# test_testmode_deck.py: the test-mode deck against its generator
+# ----------------------------------------------------------------------------
 """The test-mode deck: the committed deck is its generator's output, and it measures all the post reads."""
 
 import importlib.util

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# gates_to_spice.py: SPICE netlist of the synthesised controller
+# ----------------------------------------------------------------------------
 """Write the SPICE netlist of the synthesised controller.
 
 Usage: gates_to_spice.py build/synth/sar_ctrl.v STDCELL.spice build/synth/sar_ctrl.spice

@@ -2,24 +2,11 @@
 # ------------------------------------------------------------------------------------------------
 # logic_profile.py: the chip's logic current on the shared supply, for every supply bench
 # ------------------------------------------------------------------------------------------------
-# Writes benches/logic_profile.inc: a PWL current source from vddd to vssd that draws, at every
-# clock edge (rising and falling), the synthesised controller's recorded charge plus an allowance
-# for the chip's other logic (architecture, "Benches and the rows they serve"; second review of
-# the plan, case 2). benches/macro.inc includes it, so every whole-macro bench carries it.
-#
-# (a) Recorded charge: build/synth/sar_ctrl.spice (`make synth`) at transistor level, typical
-#     corner, 1.2 V, 27 C, through ngspice (one thread) on the 14-cycle frame: rst_n low for two
-#     cycles, the synchroniser's two, then NREC frames with the recorded comparator pattern
-#     (CODES: frame f answers the bits of CODES[f]); outputs unloaded (the macro's own output
-#     buffers are transistors in spice/aub_sar.spice and draw from vddd there). The charge of an
-#     edge is the supply's charge over the half cycle that starts 1 ns before it.
-# (b) Allowance for the chip's other logic (ALLOW_*): see below.
-# (c) Each edge's charge is one triangular pulse of base W_PULSE starting at the recorded
-#     current's onset after the edge. The source starts two cycles before the first frame (the
-#     synchroniser's cycles, after rst_n rises) and covers LEAD + 14 NFRAMES cycles: longer than
-#     the longest supply bench (ripple_mismatch, F0 + 179 T). Bench frame 0 takes the recorded fill frame,
-#     frame k >= 1 the recorded conversion frame 1 + (k - 1) mod (NREC - 1).
-#
+# Writes benches/logic_profile.inc (included by benches/macro.inc): a PWL current from vddd to
+# vssd, at every clock edge the synthesised controller's recorded charge plus an allowance for
+# the chip's other logic
+# recorded: build/synth/sar_ctrl.spice at typ, NREC frames of the CODES pattern, outputs unloaded;
+# each edge one triangular pulse of base W_PULSE; spans the longest supply bench (F0 + 179 T)
 # usage: python3 tools/logic_profile.py [--reuse]   (from the project's root; `make logic_profile`)
 #   --reuse: take the recorded run in build/logic_profile when its deck is this one's and it is
 #   newer than the netlist (only the allowance or the pulse shape changed)
@@ -47,15 +34,9 @@ CODES = [718, 305, 871]  # recorded comparator pattern, one code a frame
 NFRAMES = 13             # frames of the profile after F0
 W_PULSE = 0.5e-9         # triangle base; the recorded current's rms-equivalent base: the header
 
-# Allowance for the chip's other logic. The macro sits on a motor-control chip whose logic
-# (PWM timers, a position decoder, the control loop's datapath: some thousands of gates on the
-# same 1.2 V rail and the same 14 MHz clock) switches at each clock edge: 15 pC at the rising
-# edge (flip-flops and their logic cones) and 5 pC at the falling edge (clock tree, negative-edge
-# flops), 20 pC a cycle (0.34 mW). With the controller's recorded 1.1 pC the total at a frame
-# factor of 1 is about the plan's earlier budget of 21.4 pC a cycle (controller, buffers and chip
-# logic; second review, case 2).
-# Spread: each frame scales both by a factor uniform in [0.5, 1.5] (the chip's activity, not
-# locked to the conversion); numpy default_rng(SEED).
+# chip's other logic (a motor-control chip, some thousands of gates on the same rail and clock):
+# 15 pC at the rising edge, 5 pC at the falling edge, 20 pC a cycle (0.34 mW)
+# each frame scales both by a factor uniform in [0.5, 1.5]; numpy default_rng(SEED)
 ALLOW_RISE = 15e-12
 ALLOW_FALL = 5e-12
 FRAME_SPREAD = 0.5

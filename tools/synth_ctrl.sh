@@ -1,9 +1,8 @@
 #!/bin/sh
-# Synthesise sar_ctrl (rtl/sar_ctrl.sv) to sg13g2_stdcell at the typical Liberty corner,
-# then write its SPICE netlist of the kit's cells.
-#   out: build/synth/sar_ctrl.v, build/synth/sar_ctrl.spice, build/synth/synth.log,
-#        build/synth/stat.txt (cell count)
-# Run from the project's root. Exits non-zero when any step fails.
+# ----------------------------------------------------------------------------
+# synth_ctrl.sh: synthesise sar_ctrl to sg13g2_stdcell at the typical Liberty corner, then its SPICE netlist
+# ----------------------------------------------------------------------------
+# out: build/synth/sar_ctrl.v, sar_ctrl.spice, synth.log, stat.txt; run from the project's root
 set -eu
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 LIB="$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"

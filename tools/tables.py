@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# tables.py: DC characterisation of the kit's sg13_lv devices at every corner
+# ----------------------------------------------------------------------------
 """make tables: DC characterisation of the kit's sg13_lv devices at every corner of the locked limits.
 
 Writes into build/tables/ (generated files, made by this script):
@@ -8,7 +11,7 @@ Writes into build/tables/ (generated files, made by this script):
   summary.txt                       the entries the schematics' size comments cite
 
 Size comments cite an entry as e.g. "tables: nmos L=0.5u gm/ID=15 (typ)" or "tables: ron nmos 0.55 V (slow_cold)".
-The corners are read from signoff/aub_predictive_sar.limits.toml, so the tables follow the specification's corners.
+The corners are read from signoff/aub_predictive_sar.limits.toml.
 Any ngspice failure or missing output stops the script with a non-zero exit.
 """
 

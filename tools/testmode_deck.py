@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# testmode_deck.py: writes benches/testmode.sp, the whole macro in test mode on a slow ramp
+# ----------------------------------------------------------------------------
 """testmode_deck.py: writes benches/testmode.sp, the whole macro in test mode on a slow ramp.
 
 Run: python3 tools/testmode_deck.py (writes benches/testmode.sp; the deck says it is generated).

@@ -1,6 +1,4 @@
-"""aub_sar: the Python side of aub_predictive_sar's benches.
-
-ngspice output reading (spiceout), ideal codes and code errors (codes), FFT SNDR (sndr),
-transition search (transition), worst-corner selection (corners), the post-processing
-of the transistor benches (bench), and the real-number model's parameters and analysis (model).
-"""
+# ----------------------------------------------------------------------------
+# __init__.py: the Python side of aub_predictive_sar's benches
+# ----------------------------------------------------------------------------
+"""aub_sar: ngspice output, ideal codes, SNDR, transition search, corners, bench posts and the model."""

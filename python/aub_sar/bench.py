@@ -1,17 +1,9 @@
+# ----------------------------------------------------------------------------
+# bench.py: post-processing of the whole-macro benches
+# ----------------------------------------------------------------------------
 """Post-processing of the whole-macro benches: `python3 -m aub_sar.bench BENCH [LOG]`.
 
-Each deck measures, per frame, the sampling instant (phi1e falling), the input at that instant,
-the registered code (outK, so that the figures codeK stay the post's) and its valid flag, and
-measures `bench_done = 1` last (a `.meas ... param`). This script reads the deck's log (signoff's run.log in $SIGNOFF_DIR unless a path is given), computes the bench's
-figures and prints them as `name = number`. It exits non-zero, printing the reason, when the log
-is cut or lacks a measure, when a code is not marked valid, or when the controller flagged an
-unresolved comparator decision (err, DR-5): such a run is a failure, never a silent code.
-The one exception is `transition`, whose input sits on a transition on purpose: it prints
-err_flagged (1 when err was set before the judged code was read) for its row, and fails only
-on a cut log, a missing measure, a comparator input off the transition at the judged MSB
-strobe, a correction that moved after it was frozen, or err set before the judged decision.
-`ripple_mismatch` also fails when its quiet codes differ or its re-centring servo did not act
-as its deck says (see there).
+A cut log, a missing measure, a code not valid or err = 1 fails the run (transition: see there).
 """
 
 import os
@@ -113,7 +105,7 @@ def position_in_code(d_lo, d_hi):
 
 def ripple_mismatch(text, quiet=3, count=8):
     """The ripple row with one mismatch sample, the input re-centred on the sample's own code
-    (second review, case 4; benches/ripple_mismatch.sp).
+    (benches/ripple_mismatch.sp).
 
     Sample 1 is quiet and measured; the servo moves the input to the centre of its code before
     sample 2 is taken; samples 2 and 3 are quiet after re-centring; samples 4..11 are rippled.
@@ -193,7 +185,7 @@ def startup(text, count=5):
     if first is None:
         raise RunFailed("no valid code after reset")
     out = {"first_valid_frame": first, "first_code": int(round(found[f"out{first}"])), "ideal_code": ideal}
-    # A valid code before the first real sample would be a false one (second review, case 5).
+    # a valid code before the first real sample would be a false one
     if abs(out["first_code"] - ideal) > 2:
         raise RunFailed(f"the first valid code {out['first_code']} is not within 2 LSB of {ideal}")
     out["settle_us"] = (max(cm_ok, found[f"tcode{first}"]) - found["tramp"]) * 1e6
@@ -208,22 +200,17 @@ def _integer_code(value, name):
     return int(round(value))
 
 
-# The premise of `transition`: the comparator's input (dacp - dacn) at the judged MSB strobe within
-# 2 uV of zero, 1/350 of the LSB there (the gain from the input to the comparator's input, 0.71
-# at typ, times 0.977 mV): 3.5 times tighter than the 0.01 LSB at the pins that the bench held
-# before, and far below the 0.35 mV that a sample at a code's centre (0.5 LSB from either
-# transition) presents to the MSB decision. The latch's decision itself balances 16 to 20 uV
-# from this zero at typ (Design failures, "The latch's decision does not balance where its input
-# does"): this premise is the comparator's input, not the decision's balance.
+# comparator input at the judged MSB strobe within 2 uV of zero: 1/350 of the LSB there (gain 0.71
+# at typ); the decision's own balance, 16 to 20 uV off, is in Design failures
 TRANSITION_BOUND_V = 2e-6
 
 
 def transition(text):
-    """The input on the 511/512 transition (DR-5), held there by the deck's servo: err_flagged = 1
+    """The input on the 511/512 transition, held there by the deck's servo: err_flagged = 1
     when err is high when the judged code is read (err is sticky), else 0 (a silent code).
     unresolved_silent counts the codes read valid with err low whose MSB decision was registered
     while rdy was not clearly high (below the comparator bridge's upper threshold, 0.7 vdd in
-    spice/aub_sar.spice: the controller then reads rdy as 0 or as unknown): the case DR-5 forbids.
+    spice/aub_sar.spice: the controller then reads rdy as 0 or as unknown): a silent code.
 
     The premise is checked on what the comparator sees, not on the pins: the comparator's input
     dacp - dacn just before the judged MSB strobe (cmp0) must be within TRANSITION_BOUND_V (2 uV)
@@ -282,7 +269,7 @@ def transition(text):
 
 
 def reset_midframe(text):
-    """rst_n low for three cycles in the middle of a conversion (DR-3).
+    """rst_n low for three cycles in the middle of a conversion.
 
     Sample 0 was converted before the reset; samples 1 and 2 are the first two after its release.
     The run fails on err = 1, on a code not valid when read, on valid high between the reset and

@@ -1,8 +1,7 @@
-"""Ideal codes of the 10-bit converter and the error of measured codes.
-
-Full scale 1.0 V peak-to-peak differential, LSB = 1.0 V / 1024; the 511/512 transition is at 0 V,
-so the centre of code 512 is +0.5 LSB (the dc_levels reference, DR-5).
-"""
+# ----------------------------------------------------------------------------
+# codes.py: ideal codes of the 10-bit converter and the error of measured codes
+# ----------------------------------------------------------------------------
+"""Ideal codes of the 10-bit converter (1.0 Vpp differential, 511/512 transition at 0 V) and code errors."""
 
 import math
 

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# corners.py: worst-corner selection
+# ----------------------------------------------------------------------------
 """Worst-corner selection: which corner's figure lies closest to (or furthest past) its limit."""
 
 import math

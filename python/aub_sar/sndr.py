@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# sndr.py: SNDR of a coherently sampled sine, by FFT
+# ----------------------------------------------------------------------------
 """SNDR of a coherently sampled sine, by FFT (no window: the record holds a whole number of periods)."""
 
 import numpy as np

@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# spiceout.py: reading ngspice output, anything incomplete an error
+# ----------------------------------------------------------------------------
 """Reading ngspice output. Anything incomplete is an error, never a zero or a skip."""
 
 import math

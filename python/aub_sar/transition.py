@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------
+# transition.py: transition search, the input at which a decision or a code changes
+# ----------------------------------------------------------------------------
 """Transition search: the input at which a decision or a code changes."""
 
 

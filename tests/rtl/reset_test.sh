@@ -1,7 +1,9 @@
 #!/bin/sh
-# Build and run the controller's Icarus reset test (tests/rtl/reset_test.sv); print its
-# figures (samples, unknown_outputs). Exits non-zero when it does not compile, does not run
-# or prints no figure. Run from the project's root; its files go to ${RTL_WORK:-build/rtl}.
+# ----------------------------------------------------------------------------
+# reset_test.sh: build and run the controller's Icarus reset test (tests/rtl/reset_test.sv)
+# ----------------------------------------------------------------------------
+# prints samples, unknown_outputs; exits non-zero when it does not compile, does not run or
+# prints no figure; run from the project's root, files in ${RTL_WORK:-build/rtl}
 set -eu
 command -v iverilog >/dev/null || { echo "iverilog not found" >&2; exit 1; }
 command -v vvp >/dev/null || { echo "vvp not found" >&2; exit 1; }

@@ -1,18 +1,9 @@
-// Reset test of sar_ctrl (rtl/sar_ctrl.sv) in Icarus: no output may be unknown after reset.
-//
-// Every input is driven to a known value from time 0 (test = 0, test_code = 0, rdy = 1,
-// comp from a seeded pseudo-random sequence at each falling clock edge, as a comparator
-// strobed there would give). rst_n is low from time 0 for three clock cycles, so that reset
-// is asserted while every register still holds X, then released between clock edges. The
-// outputs are sampled twice a cycle, a quarter period after each clock edge, from the first
-// rising edge while rst_n is low to the end of four frames after its release (56 cycles).
-// A second reset is asserted in the middle of a frame and released again, and sampling
-// goes on for two more frames.
-//
-// It prints, for each output bit that is X or Z at some sample, its name and the first time,
-// and closes with "samples = N" and "unknown_outputs = N": the number of the 48 output bits
-// that were X or Z at any sample.
-// Run: tests/rtl/reset_test.sh (from the project's root).
+// ----------------------------------------------------------------------------
+// reset_test.sv: reset test of sar_ctrl in Icarus, no output unknown after reset
+// ----------------------------------------------------------------------------
+// every input known from time 0 (comp from a seeded sequence); reset asserted while every
+// register holds X, then again mid-frame; outputs sampled a quarter period after each edge
+// run: tests/rtl/reset_test.sh; closing lines "samples = N", "unknown_outputs = N"
 
 `timescale 1ns / 1ps
 

@@ -1,6 +1,8 @@
 #!/bin/sh
-# Build and run the controller's self-checking Icarus bench; exit non-zero unless its
-# closing line says 0 failed. Run from the project's root.
+# ----------------------------------------------------------------------------
+# run.sh: build and run the controller's self-checking Icarus bench
+# ----------------------------------------------------------------------------
+# exits non-zero unless its closing line says 0 failed; run from the project's root
 set -eu
 mkdir -p build/rtl
 iverilog -g2012 -Wall -Wno-timescale -o build/rtl/tb_sar_ctrl.vvp tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv

@@ -1,20 +1,8 @@
-// Self-checking Icarus bench of sar_ctrl (rtl/sar_ctrl.sv).
-//
-// A behavioural comparator converts a known input code: the sample is taken when track
-// falls (the end of cycle 9, where phi1e falls), and in the next frame the comparator
-// answers comp = (sample >= trial code) at the falling clock edge (strobe), with rdy = 1
-// until just after the next rising edge (precharge). An input at the centre of code X
-// then converts to X exactly. The bench checks, cycle by cycle:
-//   - the frame enables against the 14-cycle frame (track 0-9, settle 10, hold 11-13,
-//     comp_en 0-9, top_en from the falling edge in 10 to the falling edge in 13);
-//   - code_n = ~code_p while converting, the MSB trial at the start of cycle 0;
-//   - each frame's data against the sample of the frame before (14-cycle latency);
-//   - valid low for the frame converted right after reset, high from the next one;
-//   - no X or Z on any output after reset;
-//   - reset in mid-frame: reset state at once, restart at a frame boundary;
-//   - err: set by a decision registered with rdy = 0, sticky, cleared by reset.
-// It closes with the line "N passed, N failed".
-// Run: iverilog -g2012 -o build/rtl/tb_sar_ctrl.vvp tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
+// ----------------------------------------------------------------------------
+// tb_sar_ctrl.sv: self-checking Icarus bench of sar_ctrl around a behavioural comparator
+// ----------------------------------------------------------------------------
+// an input at the centre of code X converts to X; closing line "N passed, N failed"
+// run: iverilog -g2012 -o build/rtl/tb_sar_ctrl.vvp tests/rtl/tb_sar_ctrl.sv rtl/sar_ctrl.sv
 //      vvp build/rtl/tb_sar_ctrl.vvp
 
 `timescale 1ns / 1ps
