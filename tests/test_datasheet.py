@@ -141,8 +141,22 @@ def test_first_clause(reason, clause):
 
 
 # ---------------------------------------------------------------------------- pins
+def _ports_comment(path):
+    """The '* Ports:' lines of a test netlist, in the generator's PINS format."""
+    lines = path.read_text().splitlines()
+    k = lines.index("* Ports:")
+    out = []
+    for line in lines[k + 1:]:
+        if not line.startswith("*   "):
+            break
+        out.append(line[4:])
+    return out
+
+
 def test_spice_ports_and_descriptions():
-    ports, comment = ds.spice_ports(CASE / "ports.spice", "macro")
+    ports, pins = ds.spice_ports(CASE / "ports.spice", "macro")
+    assert pins == ds.PINS
+    comment = _ports_comment(CASE / "ports.spice")
     assert ports == ["vinp", "vinn", "vcm", "ibias", "clk", "rst_n", "test", "tc1", "tc0",
                      "d1", "d0", "valid", "vdda", "vssa"]
     d = ds.pin_descriptions(ports, comment)
@@ -156,9 +170,9 @@ def test_spice_ports_and_descriptions():
 
 
 def test_a_pin_with_no_description_stops():
-    ports, comment = ds.spice_ports(CASE / "ports_undescribed.spice", "macro")
+    ports, _ = ds.spice_ports(CASE / "ports_undescribed.spice", "macro")
     with pytest.raises(ds.DatasheetError):
-        ds.pin_descriptions(ports, comment)
+        ds.pin_descriptions(ports, _ports_comment(CASE / "ports_undescribed.spice"))
 
 
 def test_no_subckt_stops():
@@ -262,3 +276,14 @@ def test_loop_reader_refuses(name):
     plots = load("plots")
     with pytest.raises(plots.PlotError):
         plots.read_loop(CASE / name)
+
+
+def test_the_macro_pins_are_all_described():
+    ports, pins = ds.spice_ports(ROOT / "spice" / "aub_sar.spice", "aub_sar")
+    d = ds.pin_descriptions(ports, pins)
+    assert set(d) >= set(ports)
+
+
+def test_the_controller_text_has_its_schedule_and_test_mode():
+    assert ds.frame_schedule(ds.CONTROLLER)
+    assert ds.paragraph(ds.CONTROLLER, "Test mode:").startswith("Test mode:")

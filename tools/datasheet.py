@@ -228,9 +228,71 @@ def first_clause(reason):
 
 
 # ---------------------------------------------------------------------------- sources
+# The controller as the datasheet describes it (frame schedule, latency, reset, err, test mode):
+# paragraphs as lines; frame_schedule and paragraph read them.
+CONTROLLER = """\
+One conversion frame is 14 cycles of the 14 MHz clock (cycles 0..13). Cycle k starts on
+the rising clock edge; the comparator is strobed by the phase generator in the low half
+of cycles 0..9, and its decision is registered on the next rising edge.
+
+  cycle   0..9    track = 1, comp_en = 1: bits 9..0 of the PREVIOUS frame's sample
+  cycle   10      settle = 1; bit 0 registered at its start, data and valid updated
+  cycle   11..13  hold = 1
+  top_en  rises on the falling edge inside cycle 10, falls on the falling edge inside
+          cycle 13 (the DAC top plates open half a cycle before
+          samp, phi2 and phi1 change).
+
+Latency: the sample taken when phi1e falls at the end of cycle 9 of frame n is
+converted in cycles 0..9 of frame n+1 and lands on data at the rising edge that starts
+cycle 10 of frame n+1, 14 cycles after its sampling edge.
+
+Reset: rst_n low asserts reset at once (asynchronous); its release passes a two-flop
+synchroniser. In reset: init = 1 (the phase generator puts the track-and-hold in its hold
+configuration from init), hold = 0 and top_en = 1: the DAC's bottom plates sit on the
+references at mid code and its top plates at vcmt, so no plate floats and the sampling
+switches' bootstraps charge; every other phase enable 0, code at mid scale, valid = 0,
+err = 0. top_en falls on the first falling edge after the release, half a cycle before
+cycle 0, as at the end of every frame. The first cycle after reset is cycle 0 (a frame
+boundary).
+The frame that tracks right after reset converts nothing real, so valid rises only at
+the end of the second frame's conversion, and err is only judged in real conversions.
+
+err: sticky until reset; set when a decision is registered while rdy = 0 (the
+StrongARM had not resolved).
+
+Test mode: the test pin passes a two-flop synchroniser and is taken at each frame boundary
+(the rising edge that starts cycle 0): a frame runs in the mode that the pin had at the
+rising edge two before its boundary, so entering or leaving test mode in mid-frame takes
+effect at a frame boundary. Frames start at the third rising edge after rst_n rises and
+every 14 cycles after. A frame in test mode keeps the frame enables and puts test_code on
+code_p (~test_code on code_n) for the whole frame; test_code is read at the boundary edge
+alone, so a tester keeps it steady across that edge. Each decision of cycles 0..9 goes out
+on test_dout at the rising edge that registers it (held until the next). valid falls at the
+boundary that enters test mode and stays low; data keeps the last code converted. The first
+frame after leaving test mode converts the sample taken at the end of the last test frame's
+cycle 9, and valid rises with its code. err is judged in test mode as in conversion.
+test_dout is 0 outside test mode. In reset the test mode is off.
+
+All outputs are flip-flop outputs.
+""".splitlines()
+
+
+# The macro's pins as the datasheet describes them: one line a group, "names  text" (two spaces
+# after the names); clauses after ';' that begin with other port names describe those. Every
+# port of .subckt aub_sar must be described, and no other name.
+PINS = [
+    "vinp vinn      differential input, common mode vcm, full scale 1.0 Vpp differential",
+    "vrefp vrefn    0.80 V / 0.30 V references; vcm 0.55 V input common mode; ibias 10 uA in",
+    "clk            14 MHz clock; rst_n active-low reset; test, tc9..tc0 test mode and its DAC code",
+    "d9..d0 valid   result (registered 14 cycles after its sampling edge), valid flag",
+    "test_dout      test mode: each comparator decision, from the edge that registers it; 0 otherwise",
+    "err            1 once a comparator decision was registered unresolved, until reset",
+    "vdda vssa      analog supply and ground; vddd vssd the controller's output buffers",
+]
+
+
 def spice_ports(path, name):
-    """The ports of .subckt NAME (continuation lines joined) and the '* Ports:' comment lines
-    above it."""
+    """The ports of .subckt NAME (continuation lines joined), and the pin lines (PINS)."""
     path = need(path)
     lines = path.read_text().splitlines()
     for i, line in enumerate(lines):
@@ -242,18 +304,7 @@ def spice_ports(path, name):
                 ports += lines[j][1:].split()
                 j += 1
             ports = [p for p in ports if "=" not in p]
-            comment = []
-            k = next((k for k in range(i) if lines[k].strip() == "* Ports:"), None)
-            if k is None:
-                raise DatasheetError(f"{path}: no '* Ports:' comment before .subckt {name}")
-            for line2 in lines[k + 1:i]:
-                m = re.match(r"^\*\s{3}(\S.*)$", line2)
-                if not m:
-                    break
-                comment.append(m.group(1))
-            if not comment:
-                raise DatasheetError(f"{path}: the '* Ports:' comment is empty")
-            return ports, comment
+            return ports, list(PINS)
     raise DatasheetError(f"{path}: no .subckt {name}")
 
 
@@ -564,7 +615,7 @@ def build(root, signoff_build, run, model_run, model_figures, doc):
     ports, comment = spice_ports(root / "spice/aub_sar.spice", "aub_sar")
     pin_text = pin_descriptions(ports, comment)
     ctrl = sv_ports(root / "rtl/sar_ctrl.sv", "sar_ctrl")
-    header = sv_header(root / "rtl/sar_ctrl.sv")
+    header = CONTROLLER
     cycles = sv_frame_cycles(root / "rtl/sar_ctrl.sv")
     schedule = frame_schedule(header)
     test_text = paragraph(header, "Test mode:")
