@@ -46,22 +46,22 @@ layout: layout_gds
 	signoff run signoff/th_core.toml
 
 ## 8 samples of a -1 dBFS 3/8 fs sine at the typical corner, codes printed
-typ: cosim
+typ: cosim layout_gds
 	signoff sim $(CONFIG) sine --corner typ
 
 ## the same at every corner
-corners: cosim
+corners: cosim layout_gds
 	signoff sim $(CONFIG) sine --corner $(CORNERS)
 
 ## the fixed-seed mismatch set on the track-and-hold and the comparator (offset row, 30 samples at typ)
-mismatch: cosim
+mismatch: cosim layout_gds
 	signoff sim $(CONFIG) offset --corner typ
 
 ## test mode on the macro at the typical corner: the DAC forced to CODE, a slow input ramp across
 ## its transition, the decision stream printed and the transition found from it and from normal
 ## conversion of the same levels (benches/testmode.sp; figures in build/testmode)
 CODE ?= 512
-testmode: cosim
+testmode: cosim layout_gds
 	signoff sim $(CONFIG) testmode --corner typ --at tcode=$(CODE) --out build/testmode -j 1
 
 ## the test-mode deck, generated (benches/testmode.sp)
@@ -147,7 +147,7 @@ test: pytest rtl cosim synth layout_gds
 ## a long run outside CI: make long BENCH=ripple_4m7 CORNER=typ
 BENCH  ?= ripple_4m7
 CORNER ?= typ
-long: cosim
+long: cosim layout_gds
 	signoff sim long/aub_predictive_sar_long.toml $(BENCH) --corner $(CORNER) --out build/long/$(BENCH)
 
 ## the blocks' short benches at the crossings of the ranges outside the lock's corners (long/crossings.toml)
