@@ -1,6 +1,7 @@
 // th_model: the predictive track-and-hold as its measured transfer.
 //
-//   vs = vin(t_s),  t_s = the fall of track + t_sample (the clock-to-phi1e delay)
+//   vs = vin(t_s),  t_s = the fall of track + t_sample (the clock-to-phi1e delay less the held
+//                   sample's lag behind phi1e's fall; negative where the lag is the larger)
 //   vh = offset + gain * (vs + k2 * vs^2 + k3 * vs^3) + n_ktc + n_ota
 //   n_ktc ~ N(0, 2 k T (1/Ch + 1/Ce))   (differential: Ch sampled at phi1e, Ce at phise, each side)
 //   n_ota ~ N(0, ota_noise_v)           (the OTA's noise in the held sample)
@@ -69,9 +70,11 @@ module th_model (
   // sampling: phi1e falls t_sample after track (a fall from tracking, not the reset's X -> 0)
   logic tracked = 1'b0;
   always @(posedge track) tracked = 1'b1;
+  // a negative t_sample (the held sample's lag behind phi1e exceeds clock to phi1e) reads the
+  // input's straight line that much before the fall of track
   always @(negedge track) if (tracked) begin
-    #(t_sample * 1e12);
-    vs = vin_at($realtime * 1e-12);
+    if (t_sample > 0.0) #(t_sample * 1e12);
+    vs = vin_at($realtime * 1e-12 + ((t_sample < 0.0) ? t_sample : 0.0));
     vh = offset + gain * (vs + k2 * vs * vs + k3 * vs * vs * vs);
     held = vh + sigma_ktc * `GAUSS(seed) + ota_noise * `GAUSS(seed);
     if (fd_vs != 0) $fdisplay(fd_vs, "%.9e %.9e %.9e", $realtime * 1e-12, vs, held);

@@ -1,0 +1,1 @@
+r2 b 0 2k
