@@ -521,8 +521,8 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   levels (a new level once a frame), while its slow ramp was within 4 LSB. Cause: th_model takes
   the input at the sampling instant as the straight line through its last two refreshes, which
   holds for an input refreshed every nanosecond but not for a level set several cycles before
-  the instant: the line ran through the previous frame's level. Fix: a level older than 1 ns,
-  or two refreshes more than 1 ns apart, is taken as held (no extrapolation); the bench then
+  the instant: the line ran through the previous frame's level. Fix: a level older than 2 ns,
+  or two refreshes more than 2 ns apart, is taken as held (no extrapolation); the bench then
   met its checks with a code tolerance of 4 LSB (the model's offset and gain at the ends of the
   ramp with model/typ.params), and the planted logic fault gave 14669 failures (logic bench
   runs of 2026-12-24).
