@@ -147,10 +147,15 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
    * - Case 1
      - The SNDR model has no input for dynamic distortion or OTA noise.
      - high
-     - Not built yet: the model fits the extracted core's held output and takes the OTA's
-       noise (listed: ``model``).
-     - ``signoff/pending``: model.
-     - open
+     - The ``model`` command bench measures each corner's parameters: the extracted core's
+       held output on a 9-sample sine at 4/9 fs, fitted for gain, offset, second and third
+       harmonic and the held sample's lag; .noise of the OTA in hold and of the preamplifier
+       (estimates); the clock-to-phi1e delay; the DAC's capacitors from the netlist. The
+       real-number model around the controller then converts 4096 samples of a -1 dBFS sine.
+     - ``model`` at every corner (row sndr); ``agreement`` at typ (row model_agreement, the
+       8-sample sine on transistors and on the model); the DAC bridge fault (32/28 Cu) caught
+       by row sndr.
+     - Met: sndr_db 57.99, 58.53, 57.02, 56.88 dB at typ, slow_cold, slow_hot, fast_hot (at least 56; the stretch 59 not met, listed); third harmonic -80, -84, -69, -75 dBc; agreement rms 0.50 LSB at typ (signoff sim runs of the model and agreement benches, 2026-12-24; the model's figures repeated by the local CI run of ea50747). Open: the noise figures are estimates and leave out the latch's own noise (listed ``model_noise_estimates``).
    * - Case 2
      - The shared supply carried almost no logic current.
      - medium

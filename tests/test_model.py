@@ -270,9 +270,10 @@ def vvp(tmp_path_factory):
 
 
 def ideal_params(path):
-    """model/typ.params with every error source off: no noise (0 K), no mismatch, no harmonics,
-    no parasitic on the bridge node, no comparator offset."""
-    off = {"temp_c": -273.15, "th_ota_noise_v": 0, "comp_noise_v": 0, "dac_cu_sigma": 0,
+    """model/typ.params with every error source off: unity gain and no offset in the
+    track-and-hold, no noise (0 K), no mismatch, no harmonics, no parasitic on the bridge node, no
+    comparator offset."""
+    off = {"th_gain": 1, "th_offset_v": 0, "temp_c": -273.15, "th_ota_noise_v": 0, "comp_noise_v": 0, "dac_cu_sigma": 0,
            "dac_cb_sigma": 0, "th_k2_per_v": 0, "th_k3_per_v2": 0, "dac_cpar_bridge_f": 0,
            "comp_offset_v": 0}
     lines = []

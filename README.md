@@ -138,19 +138,26 @@ layout fault caught by LVS).
 ## Commands
 
 - `make typ`: converts 8 samples of a -1 dBFS 3/8 fs sine at the typical corner and prints the codes.
-- `make test`: pytest, the controller's Icarus self-check, then `signoff run` whole on each
-  configuration in `signoff/`. This is the project's test command; `.ci/run` calls it.
+- `make test`: pytest, the controller's Icarus self-check, reset test and logic bench, then
+  `signoff run` whole on each configuration in `signoff/`. This is the project's test command;
+  `.ci/run` calls it, then writes the datasheet from its run.
 
-Other targets: `make tables`, `make corners` (the sine at every corner), `make mismatch` (the
-offset set, 30 fixed-seed samples at typ), `make layout` (the core's layout script, then its DRC,
-LVS, extraction, stability on the extraction and row: `signoff run signoff/th_core.toml`),
-`make logic_profile`, `make flow`, `make cosim`, `make synth`, `make logic` (the logic bench),
-`make testmode CODE=512` (test mode on the macro at typ, the DAC forced to CODE on a slow ramp
-across its transition: the stream printed, the transition found from it and from normal
-conversion of the same levels; not run yet), `make pending`,
-`make model` (the real-number model with `model/typ.params`: 4096 samples of a -1 dBFS sine at bin
-1843, and a ramp; prints sndr_db, inl_lsb, dnl_lsb), `make model_params` (regenerates `model/typ.params`).
-`make datasheet` (`doc/datasheet.md`, generated from the sources and a signoff build folder: `make datasheet SIGNOFF_BUILD=build/signoff RUN="CI run of ..."`; after `make plots`, the datasheet's PNGs in `doc/`, which needs matplotlib: `python3 -m pip install matplotlib`).
+Other targets:
+- `make model`: the real-number model with `model/typ.params`, 4096 samples of a -1 dBFS sine at
+  bin 1843 and a ramp; prints sndr_db, inl_lsb, dnl_lsb (`make model_params` regenerates
+  `model/typ.params` from `model/typ_figures.txt`). The `sndr` row's figure is the `model`
+  bench's, with each corner's parameters measured on the extracted core and the blocks.
+- `make testmode CODE=512`: test mode on the macro at typ, the DAC forced to CODE on a slow ramp
+  across its transition; prints the decision stream, and the transition found from it and from
+  normal conversion of the same levels (`make testmode_deck` regenerates the deck).
+- `make datasheet RUN="..."`: `doc/datasheet.md` and its plots from the sources and a signoff
+  build folder (`SIGNOFF_BUILD`, default `build/signoff`); needs matplotlib
+  (`python3 -m pip install matplotlib`).
+- `make logic` (the logic bench around the model's blocks), `make rtl`, `make corners` (the sine
+  at every corner), `make mismatch` (the offset set, 30 fixed-seed samples at typ), `make layout`
+  (the core's layout script, then `signoff run signoff/th_core.toml`), `make tables`,
+  `make logic_profile`, `make flow`, `make cosim`, `make synth`, `make long BENCH=...`,
+  `make crossings`, `make pending`.
 
 ## Sign-off
 

@@ -526,3 +526,24 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   met its checks with a code tolerance of 4 LSB (the model's offset and gain at the ends of the
   ramp with model/typ.params), and the planted logic fault gave 14669 failures (logic bench
   runs of 2026-12-24).
+- **The model bench's core transient took 11.5 min.** Cause: ngspice's largest step is the
+  smaller of tstep and tstop/50, so a 0.05 ns tstep meant at least 240k steps over 12 us. Fix:
+  tstep 0.2 ns (247 s at typ), the held values within 1 uV of the 0.05 ns run; 0.5 ns stopped on
+  "timestep too small" at the CMFB refresh edge (1.18 us).
+- **A cubic fit of the held output against the sampled input left +-0.8 mV residuals of
+  alternating sign.** Cause: the held sample lags phi1e's fall by 0.64 ns at typ (1.40 ns at
+  slow_cold), the input's RC into Ch. Fix: a slope term in the fit (residual 0.046 mV), the lag
+  taken off the model's sampling delay.
+- **The model's codes stuck near 512 at slow_hot and slow_cold.** Cause: the lag exceeds the
+  clock-to-phi1e delay there, so the model's sampling delay came out negative and its delay
+  statement broke. Fix: th_model reads the input's line that far before track falls.
+- **The model bench failed at the slow corners on operating-point stepping warnings**
+  ("singular matrix", "gmin stepping failed"), although the operating point was reached. Fix:
+  for the core's transient only, those warnings are accepted once a stepping completes or the
+  transient's operating point is reached, as the stability bench does.
+- **Comparator noise from .noise of preamplifier and latch at the latch's balanced point came to
+  1.95 mV at typ.** Cause: the linearised regeneration, integrated to 1 GHz. Fix: the
+  preamplifier's output noise over its gain; the latch's own noise is not counted (listed
+  model_noise_estimates).
+- **.noise under KLU prints nothing.** Fix: the model bench's noise decks set `.option sparse`
+  after the header.
