@@ -134,7 +134,7 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
        frame at every corner (about 7.6 ms a Newton iteration for some 1150 PSP103 MOSFETs). The
        stretch ``ripple_4m7`` stays outside CI.
      - CI log: frames and T_f of each whole-macro run, CI's total time.
-     - Not met: T_f 2.4-3.1 min a frame at every corner; CI 85 min on 8 cores, over 120 on 2 (CI run of 2026-12-24 07:40; the local CI run of b5a5cd2 simulates the same decks plus ripple_mismatch, 26 frames, and the longer transition; listed ``ci_time_budget``).
+     - Not met: T_f 2.4-3.1 min a frame at every corner; CI 85 min on 8 cores, over 120 on 2 (CI run of 2026-12-24 07:40; the local CI run of b5a5cd2 simulates the same decks plus ripple_mismatch, 26 frames, and the longer transition; listed ``ci_time_budget``). With KLU in the whole-macro decks (local CI run of ea50747, 2026-12-24 23:28): 210.5 frames, T_f 2.6-3.3 min a frame on a fully loaded machine, 7422 s in all on 8 cores with the model, agreement and testmode benches added; the block benches on KLU gave errors there and are back on Sparse 1.3 (*Design failures*, "KLU as the linear solver").
    * - DR-15
      - The DAC floats during reset: its top plates droop, then pull vcmt 0.2 V low.
      - high

@@ -535,10 +535,16 @@ def status_of(row, item, notes, pending_reason):
     """met / not met / not measured / no value, with signoff's text; pending appended."""
     name = row["name"]
     if item is None:
-        note = next((n for n in notes if n.startswith(f"stretch row {name}, not measured")), None)
+        note = next((n for n in notes if n.startswith(f"stretch row {name}, ")), None)
         if note is None:
             raise DatasheetError(f"row {name}: no item in the report's spec check and no note")
-        s = "not measured (stretch): " + note.split(": ", 1)[1]
+        verdict, _, text = note[len(f"stretch row {name}, "):].partition(": ")
+        if verdict.startswith("not measured"):
+            s = "not measured (stretch): " + text
+        elif verdict.startswith("met"):
+            s = "met (stretch)"
+        else:
+            s = f"not met (stretch): {text}"
     elif item["status"] == "pass":
         s = "met"
     elif item["status"] == "fail" and item["text"].startswith("there is no [[bench]]"):

@@ -11,8 +11,8 @@ sets it through signoff sim --at tcode=N).
 import sys
 from pathlib import Path
 
-SAMPLES = 6        # samples in each mode (CI time: 12.8 frames in all)
-WINDOW_LSB = 2.5   # the ramp's span about the ideal transition of tcode, LSB (0.5 LSB a step)
+SAMPLES = 4        # samples in each mode (CI time: 8.8 frames in all)
+WINDOW_LSB = 1.5   # the ramp's span about the ideal transition of tcode, LSB (0.5 LSB a step)
 OUT = Path(__file__).resolve().parent.parent / "benches" / "testmode.sp"
 
 

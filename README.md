@@ -65,67 +65,53 @@ registered 14 cycles after its sampling edge (phi1e falling at the end of cycle 
 
 ## Results
 
-The table is from the CI run of 2026-12-24 07:40 UTC on a clean clone of commit 74ba7e8
-(`.ci/run`, 85 min on 8 cores; signoff's spec/table.md of each configuration). Every macro row
-runs on the extraction of the drawn core th_core; the other blocks are schematics with
-estimated wire loads (signoff words this "on the schematic"). **Not a sign-off:** that run ended
-SIGNOFF FAIL only because its pending list did not match it.
-
-Changed since that run (this commit), and what the local CI run of b5a5cd2 (clean clone,
-started 2026-12-24 17:22, not finished when this was written) had printed by then:
-- `sine`, `dc_levels`, `startup`, `ripple` (and its stop at fast_hot, 3.966 us) are the same
-  decks and gave the same codes and figures at every corner.
-- `stability` with 1 Tohm in its ac sweep (DR-2): pm_track 86.4-87.5, pm_hold 67.7-69.0,
-  cm_pm_track 78.6-79.9, cm_pm_hold 79.1-80.6 deg over the four corners, all met.
-- `transition` holds the comparator's own input at its zero (DR-5): t_rdy_msb0 1.09, 2.76,
-  2.17 ns at typ, slow_cold, slow_hot, no unresolved code read valid (signoff sim runs of the
-  same configuration; fast_hot comes from CI).
-- `ripple_mismatch` (new project row, second review case 4): 0 LSB on both mismatch samples at
-  typ (signoff sim run).
-- Unmet rows, each with its figure in `signoff/pending`: dc_levels at fast_hot (3 LSB against
-  2), ripple and reset_midframe at fast_hot (the simulator stops the run: *Design failures*, "The
-  macro at fast_hot"), and the rows of the model, which is not built yet.
+From the CI run of 2026-12-24 23:28 UTC (local, not the landing CI) on a clean clone of commit ea50747 (`.ci/run`, 7422 s
+on 8 cores; signoff's spec/table.md of each configuration). Every macro row runs on the
+extraction of the drawn core th_core; the other blocks are schematics with estimated wire
+loads (signoff words this "on the schematic"). **Not a sign-off:** that run ended SIGNOFF FAIL. Changed since, in the commit that lands: the block benches are back on ngspice's Sparse 1.3 (with KLU in them, stability gave no value at two corners and one offset sample ran out of time there; their figures in the table are therefore from that run only where it gave them, and the CI run of 2026-12-24 07:40 met offset and every phase margin on Sparse); the testmode deck has 4 samples a mode (it had 6: transition found at -0.066 LSB from the stream and from the codes alike); sine at fast_hot stops in the simulator with KLU in the whole-macro decks (listed with its cause); reset_midframe at fast_hot now reaches its end. The model's rows: sndr 57.99, 58.53, 57.02, 56.88 dB at typ, slow_cold, slow_hot, fast_hot; agreement 0.50 LSB; the three planted faults of this configuration caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| SNDR, -1 dBFS near 0.45 fs, 4096 samples, real-number model with extracted-core and corner parameters | at least 56 |  | dB |  |  |  | not measured |
-| stretch: SNDR on the real-number model | at least 59 |  | dB |  |  |  | not measured (stretch) |
-| whole macro converts 8 samples of a coherent -1 dBFS sine at 3/8 fs; worst code against the ideal code of the sampled input | at most 3 | 3 | LSB | fast_hot | 2 | 3 | met on the schematic |
+| SNDR, -1 dBFS near 0.45 fs, 4096 samples, real-number model with extracted-core and corner parameters | at least 56 | 56.877 | dB | fast_hot | 56.877 | 58.527 | met on the schematic |
+| stretch: SNDR on the real-number model | at least 59 | 56.877 | dB | fast_hot | 56.877 | 58.527 | missed on the schematic (stretch) |
+| whole macro converts 8 samples of a coherent -1 dBFS sine at 3/8 fs; worst code against the ideal code of the sampled input | at most 3 |  | LSB |  |  |  | not measured |
 | eight DC levels across +-0.45 V, worst error against ideal after removing the mid-scale offset of the same run | at most 2 | 3 | LSB | fast_hot | 1 | 3 | missed on the schematic |
-| input-referred offset of track-and-hold and comparator, mean plus and minus 3 sigma, untrimmed | at least -10, at most 10 | 3.9116 | LSB | typ, 3sigma of 30 samples | -3.8101 | 3.9116 | met on the schematic |
+| input-referred offset of track-and-hold and comparator, mean plus and minus 3 sigma, untrimmed | at least -10, at most 10 |  | LSB |  |  |  | not measured |
 | 30 mVpp 125 kHz supply ripple: peak move of a held mid-scale code over eight conversions | at most 1 |  | LSB |  |  |  | not measured |
 | stretch: the same ripple at 4.7 MHz | at most 1 |  | LSB |  |  |  | not measured (stretch) |
-| whole macro, analog, reference and controller, converting at 1 MS/s | at most 1.3 | 0.31528 | mW | typ | 0.31528 | 0.31528 | met on the schematic |
-| rms difference of model and transistor codes on the same 8-sample sine | at most 1.5 |  | LSB |  |  |  | not measured |
-| OTA differential loop phase margin, track configuration | at least 60 | 84.118 | deg | fast_hot | 84.118 | 86.026 | met on the schematic |
-| OTA differential loop phase margin, hold configuration | at least 60 | 67.786 | deg | slow_cold | 67.786 | 69.066 | met on the schematic |
-| common-mode loop phase margin, hold configuration | at least 50 | 79.051 | deg | typ | 79.051 | 80.628 | met on the schematic |
-| common-mode loop phase margin, track configuration (each feedback loop is shown) | at least 50 | 77.906 | deg | fast_hot | 77.906 | 79.402 | met on the schematic |
+| whole macro, analog, reference and controller, converting at 1 MS/s | at most 1.3 | 0.31734 | mW | typ | 0.31734 | 0.31734 | met on the schematic |
+| rms difference of model and transistor codes on the same 8-sample sine | at most 1.5 | 0.5 | LSB | typ | 0.5 | 0.5 | met on the schematic |
+| OTA differential loop phase margin, track configuration | at least 60 |  | deg |  |  |  | not measured |
+| OTA differential loop phase margin, hold configuration | at least 60 |  | deg |  |  |  | not measured |
+| common-mode loop phase margin, hold configuration | at least 50 |  | deg |  |  |  | not measured |
+| common-mode loop phase margin, track configuration (each feedback loop is shown) | at least 50 |  | deg |  |  |  | not measured |
 | from the supply ramp, track-and-hold output common mode within 10 mV of its target and the first code within 2 LSB | at most 5 | 2.9643 | us | typ | 2.9643 | 2.9643 | met on the schematic |
-| controller failures in its self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| controller failures in its self-checking bench around the model | at most 0 | 0 |  | typ | 0 | 0 | met |
 | outputs unknown after reset, Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | controller routed by the kit's stock OpenROAD flow: violations | at most 0 | 0 |  | typ | 0 | 0 | met |
-| worst setup slack, slow corner, 5% derate | at least 0 | 4.1929 | ns | typ | 4.1929 | 4.1929 | met |
-| worst hold slack, slow corner, 5% derate | at least 0 | 0.2639 | ns | typ | 0.2639 | 0.2639 | met |
-| worst setup slack, fast corner, 5% derate | at least 0 | 4.6742 | ns | typ | 4.6742 | 4.6742 | met |
-| worst hold slack, fast corner, 5% derate | at least 0 | 0.1125 | ns | typ | 0.1125 | 0.1125 | met |
+| worst setup slack, slow corner, 5% derate | at least 0 | 4.1007 | ns | typ | 4.1007 | 4.1007 | met |
+| worst hold slack, slow corner, 5% derate | at least 0 | 0.2964 | ns | typ | 0.2964 | 0.2964 | met |
+| worst setup slack, fast corner, 5% derate | at least 0 | 4.6378 | ns | typ | 4.6378 | 4.6378 | met |
+| worst hold slack, fast corner, 5% derate | at least 0 | 0.1247 | ns | typ | 0.1247 | 0.1247 | met |
+| second review, case 4: the ripple row on two fixed-seed mismatch samples at typ, the input re-centred on each sample's code | at most 1 | 0 | LSB | typ sample 1 | 0 | 0 | met on the schematic |
+| test mode: the 511/512 transition found from the decision stream with the DAC forced to 512, against the one found by normal conversion of the same levels | at most 0.5 | 0.00016978 | LSB | typ | 0.00016978 | 0.00016978 | met on the schematic |
+| DR-3: after rst_n low for three cycles in mid-frame, the next codes against the ideal codes of their sampled inputs | at most 3 | 2 | LSB | fast_hot | 0 | 2 | met on the schematic |
+| DR-5: input held on the 511/512 transition: the MSB decision resolves within the half cycle | at most 35.7 |  | ns |  |  |  | not measured |
+| DR-5: codes read valid, with err low, whose decision was registered unresolved | at most 0 |  |  |  |  |  | not measured |
 | the sine row at the typical corner alone | at most 3 | 2 | LSB | typ | 2 | 2 | met on the schematic |
 | DR-1: the OTA's bias branch, mirrored from the bench's 10 uA | at least 9, at most 11 | 10.226 | uA | fast_hot | 10.027 | 10.226 | met on the schematic |
 | DR-1: the preamplifier's bias branch, mirrored from the bench's 10 uA | at least 9, at most 11 | 10.226 | uA | fast_hot | 10.027 | 10.226 | met on the schematic |
 | DR-1: the OTA input common mode vcmi (~0.30 V) | at least 0.25, at most 0.35 | 0.33588 | V | slow_hot | 0.28336 | 0.33588 | met on the schematic |
 | DR-1: the DAC top-plate and preamplifier input common mode vcmt (~0.30 V) | at least 0.25, at most 0.35 | 0.33588 | V | slow_hot | 0.28336 | 0.33588 | met on the schematic |
-| delayed cut-off: the input switches open at least 0.5 ns after phi1e | at least 0.5 | 0.91548 | ns | fast_hot | 0.91548 | 1.9169 | met on the schematic |
-| non-overlap, track to settle | at least 1 | 1.8479 | ns | fast_hot | 1.8479 | 3.9725 | met on the schematic |
-| Ce's switch opens before settle ends | at least 0 | 0.94412 | ns | fast_hot | 0.94412 | 1.9806 | met on the schematic |
-| non-overlap, settle to hold | at least 1 | 1.8674 | ns | fast_hot | 1.8674 | 4.0087 | met on the schematic |
+| delayed cut-off: the input switches open at least 0.5 ns after phi1e | at least 0.5 | 0.91548 | ns | fast_hot | 0.91548 | 1.9173 | met on the schematic |
+| non-overlap, track to settle | at least 1 | 1.8479 | ns | fast_hot | 1.8479 | 3.9722 | met on the schematic |
+| Ce's switch opens before settle ends | at least 0 | 0.94412 | ns | fast_hot | 0.94412 | 1.9812 | met on the schematic |
+| non-overlap, settle to hold | at least 1 | 1.8674 | ns | fast_hot | 1.8674 | 4.0075 | met on the schematic |
 | non-overlap, hold to track | at least 1 | 1.8928 | ns | fast_hot | 1.8928 | 4.0814 | met on the schematic |
 | non-overlap of the CMFB refresh clocks | at least 1 | 1.8508 | ns | fast_hot | 1.8508 | 3.9776 | met on the schematic |
 | non-overlap of DAC sampling and reference switches | at least 1 | 1.8352 | ns | fast_hot | 1.8352 | 3.9369 | met on the schematic |
 | DR-7: the top plates open half a cycle before samp, phi2 and phi1 move | at least 30 | 35.76 | ns | fast_hot | 35.76 | 35.804 | met on the schematic |
 | DR-5: a 0.25 LSB decision resolves within the half cycle | at most 35.7 | 2.7031 | ns | slow_cold | 0.7428 | 2.7031 | met on the schematic |
-| DR-3: after rst_n low for three cycles in mid-frame, the next codes against the ideal codes of their sampled inputs | at most 3 |  | LSB |  |  |  | not measured |
-| DR-5: input held on the 511/512 transition: the MSB decision resolves within the half cycle | at most 35.7 |  | ns |  |  |  | not measured |
-| DR-5: codes read valid, with err low, whose decision was registered unresolved | at most 0 |  |  |  |  |  | not measured |
 
 The drawn core's own configuration (`signoff/th_core.toml`, kind analog): SIGNOFF PASS in the
 same run (DRC 0 violations, LVS match, capacitance extraction, area 34122 um2, its planted
@@ -140,7 +126,7 @@ layout fault caught by LVS).
 - `make typ`: converts 8 samples of a -1 dBFS 3/8 fs sine at the typical corner and prints the codes.
 - `make test`: pytest, the controller's Icarus self-check, reset test and logic bench, then
   `signoff run` whole on each configuration in `signoff/`. This is the project's test command;
-  `.ci/run` calls it, then writes the datasheet from its run.
+  `.ci/run` calls it.
 
 Other targets:
 - `make model`: the real-number model with `model/typ.params`, 4096 samples of a -1 dBFS sine at
@@ -170,21 +156,45 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 ## Simulation time (DR-9, DR-14)
 
 T_f is one thread's wall time per simulated frame (1 us) of the whole macro at reltol 1e-4,
-as CI prints it (`tools/sim_time.py`) for the CI run of 2026-12-24 07:40 on 8 cores, with eight
-simulations at a time and the drawn core extracted:
+as CI prints it (`tools/sim_time.py`), here for the local CI run of ea50747 (2026-12-24 23:28,
+8 cores, eight simulations at a time, the drawn core extracted, KLU as ngspice's linear solver in
+the whole-macro decks):
 
-| bench | frames | T_f typ | T_f slow_cold | T_f slow_hot | T_f fast_hot |
-|---|---|---|---|---|---|
-| sine | 10.43 | 2.89 | 3.07 | 2.91 | 2.73 |
-| dc_levels | 11.21 | 2.89 | 3.06 | 2.86 | 2.78 |
-| ripple | 12.21 | 2.99 | 2.93 | 2.80 | stopped at 3.97 us |
-| startup | 7.00 | 2.48 | 2.62 | 2.74 | 2.41 |
-| reset_midframe | 6.00 | 2.97 | 2.91 | 2.77 | stopped at 5.32 us |
-| transition | 3.21 | 3.12 | 2.90 | 2.73 | stopped at 2.89 us |
-| power (with the gate-level controller) | 2.43 | 10.22 | | | |
+```
+bench            corner      frames  wall min  T_f min/frame
+sine             fast_hot         ?      17.9              ?  (did not reach its end)
+sine             slow_cold    10.43      34.0           3.26
+sine             slow_hot     10.43      32.0           3.07
+sine             typ          10.43      32.8           3.14
+dc_levels        fast_hot     11.21      32.5           2.90
+dc_levels        slow_cold    11.21      36.1           3.22
+dc_levels        slow_hot     11.21      33.5           2.98
+dc_levels        typ          11.21      33.7           3.00
+ripple           fast_hot         ?      10.6              ?  (did not reach its end)
+ripple           slow_cold    12.21      35.4           2.90
+ripple           slow_hot     12.21      32.1           2.63
+ripple           typ          12.21      33.9           2.77
+ripple_mismatch  typ_sample_1   13.21      38.2           2.89
+ripple_mismatch  typ_sample_2   13.21      38.4           2.91
+startup          fast_hot      7.00      15.3           2.18
+startup          slow_cold     7.00      17.8           2.54
+startup          slow_hot      7.00      15.8           2.25
+startup          typ           7.00      16.5           2.36
+reset_midframe   fast_hot      6.00      15.9           2.65
+reset_midframe   slow_cold     6.00      17.2           2.86
+reset_midframe   slow_hot      6.00      16.2           2.69
+reset_midframe   typ           6.00      15.6           2.61
+transition       fast_hot      4.21      11.2           2.67
+transition       slow_cold     4.21      13.3           3.15
+transition       slow_hot      4.21      11.3           2.68
+transition       typ           4.21      12.4           2.94
+power            typ           2.43      26.2          10.77
+frames simulated in all: 210.5
+```
 
-Frames per landing: 181 simulated frames of the whole macro in that run (the three runs that
-stopped not counted), plus offset (30 samples at typ) and the block benches. CI's total
-time: 5092 s (85 min) on 8 cores, of which signoff's spec check of the macro 4759 s. The plan's
-target, T_f <= 0.6 min at every corner so that CI fits 120 minutes on 2 cores, is not met
-(listed: `ci_time_budget`; *Design failures*, "The macro at fast_hot", says where the time goes).
+KLU took about a fifth off each frame against Sparse 1.3 (sine at typ 29.7 against 37.2 min),
+with the same codes. That run took 7422 s in all, 6808 s of them the macro's spec check and 566 s
+its planted faults; with the block benches back on Sparse 1.3 and the shorter testmode deck, the
+landing commit runs somewhat less, close to CI's 120 minutes on 8 cores. The plan's target,
+T_f <= 0.6 min at every corner so that CI fits 120 minutes on 2 cores, is not met (listed:
+`ci_time_budget`; *Design failures*, "The macro at fast_hot", says where the time goes).

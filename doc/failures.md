@@ -547,3 +547,16 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   model_noise_estimates).
 - **.noise under KLU prints nothing.** Fix: the model bench's noise decks set `.option sparse`
   after the header.
+
+## Design failures: KLU as the linear solver
+
+- **KLU in every deck broke the block benches.** Symptom: the local CI run of ea50747
+  (2026-12-24 23:28), with `klu` in the configuration's spice options, gave stability no value
+  at two corners (its transient stopped on "singular matrix" warnings, which the bench refuses),
+  one offset sample ran past its 30 minutes, and sine at fast_hot stopped on "timestep too
+  small" at 5.752 us; the whole macro's runs were about 20 % shorter a frame (sine at typ
+  29.7 min against 37.2) with the same codes where they ended (sine at typ, scratch and CI), and
+  reset_midframe at fast_hot now reached its end. Fix: KLU only in the whole-macro decks
+  (benches/macro.inc) and in the model bench's own transient decks, where it was run; the block
+  benches are back on ngspice's default Sparse 1.3, as in every CI run before. sine at fast_hot
+  stays listed with the simulator's cause.
