@@ -68,7 +68,7 @@ registered 14 cycles after its sampling edge (phi1e falling at the end of cycle 
 From the CI run of 2026-12-24 23:28 UTC (local, not the landing CI) on a clean clone of commit ea50747 (`.ci/run`, 7422 s
 on 8 cores; signoff's spec/table.md of each configuration). Every macro row runs on the
 extraction of the drawn core th_core; the other blocks are schematics with estimated wire
-loads (signoff words this "on the schematic"). **Not a sign-off:** that run ended SIGNOFF FAIL. Changed since, in the commit that lands: the block benches are back on ngspice's Sparse 1.3 (with KLU in them, stability gave no value at two corners and one offset sample ran out of time there; their figures in the table are therefore from that run only where it gave them, and the CI run of 2026-12-24 07:40 met offset and every phase margin on Sparse); the testmode deck has 4 samples a mode (it had 6: transition found at -0.066 LSB from the stream and from the codes alike); sine at fast_hot stops in the simulator with KLU in the whole-macro decks (listed with its cause); reset_midframe at fast_hot now reaches its end. The model's rows: sndr 57.99, 58.53, 57.02, 56.88 dB at typ, slow_cold, slow_hot, fast_hot; agreement 0.50 LSB; the three planted faults of this configuration caught.
+loads (signoff words this "on the schematic"). **Not a sign-off:** that run ended SIGNOFF FAIL. Changed since, in the commit that lands: the block benches are back on ngspice's Sparse 1.3 (with KLU in them, stability gave no value at two corners and one offset sample ran out of time there; their figures in the table are therefore from that run only where it gave them, and the CI run of 2026-12-24 07:40 met offset and every phase margin on Sparse); the testmode deck has 4 samples a mode (it had 6: transition found at -0.066 LSB from the stream and from the codes alike; with 4, a signoff sim run at typ gave a difference of 0.002 LSB); sine at fast_hot stops in the simulator with KLU in the whole-macro decks (listed with its cause); reset_midframe at fast_hot now reaches its end. The model's rows: sndr 57.99, 58.53, 57.02, 56.88 dB at typ, slow_cold, slow_hot, fast_hot; agreement 0.50 LSB; the three planted faults of this configuration caught.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
