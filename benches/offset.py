@@ -19,7 +19,7 @@ NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "python"))
-from aub_sar.benchkit import COMPLEMENTS, Bench  # noqa: E402
+from aub_sar.benchkit import TH_PHASES, Bench  # noqa: E402
 
 _bench = Bench("offset")
 fail = _bench.fail
@@ -229,19 +229,7 @@ vrp vrp0 0 0.80
 rrp vrp0 vrefp 5
 vrn vrn0 0 0.30
 rrn vrn0 vrefn 5
-vphi1e phi1e 0 pulse(0 {{vdd}} {{F+1.5n}} {{tr}} {{tr}} {{10*T-1.6n}} {{F}})
-vphi1d phi1d 0 pulse(0 {{vdd}} {{F+1.5n}} {{tr}} {{tr}} {{10*T-0.9n}} {{F}})
-vphi1  phi1  0 pulse(0 {{vdd}} {{F+1.5n}} {{tr}} {{tr}} {{10*T-0.6n}} {{F}})
-vphise phise 0 pulse(0 {{vdd}} {{F+1.5n}} {{tr}} {{tr}} {{11*T-1.6n}} {{F}})
-vphis  phis  0 pulse(0 {{vdd}} {{F+10*T+2.5n}} {{tr}} {{tr}} {{T-1.6n}} {{F}})
-vphi2  phi2  0 pulse({{vdd}} 0 {{F}} {{tr}} {{tr}} {{11*T+2.4n}} {{F}})
-vinit  init  0 pwl(0 {{vdd}} {{F}} {{vdd}} {{F+tr}} 0)
-vc1r c1r 0 pulse(0 {{vdd}} {{F+1.5n}} {{tr}} {{tr}} {{T/2-2.1n}} {{T}})
-vc2r c2r 0 pulse(0 {{vdd}} {{F+T/2+0.5n}} {{tr}} {{tr}} {{T/2-1.1n}} {{T}})
-vtrk trk 0 pulse(0 1 {{F}} {{tr}} {{tr}} {{10*T-0.2n}} {{F}})
-bc1 c1 0 v = v(c1r)*v(trk)
-bc2 c2 0 v = v(c2r)*v(trk)
-{COMPLEMENTS}
+{TH_PHASES}
 vsampt sampt 0 pulse(0 {{vdd}} {{F+10.5*T}} {{tr}} {{tr}} {{3*T-tr}} {{F}})
 vsamp  samp  0 pulse(0 {{vdd}} {{F+11*T+1n}} {{tr}} {{tr}} {{3*T-1n-tr}} {{F}})
 vsampb sampb 0 pulse({{vdd}} 0 {{F+11*T}} {{tr}} {{tr}} {{3*T+1n-tr}} {{F}})

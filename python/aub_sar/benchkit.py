@@ -1,13 +1,30 @@
 # ----------------------------------------------------------------------------
 # benchkit.py: what the command benches (benches/offset.py, benches/stability.py) share
 # ----------------------------------------------------------------------------
-"""Failing loudly, reading signoff's environment, and the ideal phases' complements."""
+"""Failing loudly, reading signoff's environment, and the ideal phases with their complements."""
 import os
 import sys
 
 # the complement of each ideal phase: NAMEb = vdd - NAME
 COMPLEMENTS = "\n".join(f"b{n}b {n}b 0 v = {{vdd}}-v({n})"
                         for n in ("phi1e", "phi1d", "phi1", "phise", "phis", "phi2", "init", "c1", "c2"))
+
+# the track-and-hold's ideal phases of benches/th_tran.sp: a reset frame, then frames of period F
+# (parameters T, F and tr of the deck), with their complements
+TH_PHASES = """\
+vphi1e phi1e 0 pulse(0 {vdd} {F+1.5n} {tr} {tr} {10*T-1.6n} {F})
+vphi1d phi1d 0 pulse(0 {vdd} {F+1.5n} {tr} {tr} {10*T-0.9n} {F})
+vphi1  phi1  0 pulse(0 {vdd} {F+1.5n} {tr} {tr} {10*T-0.6n} {F})
+vphise phise 0 pulse(0 {vdd} {F+1.5n} {tr} {tr} {11*T-1.6n} {F})
+vphis  phis  0 pulse(0 {vdd} {F+10*T+2.5n} {tr} {tr} {T-1.6n} {F})
+vphi2  phi2  0 pulse({vdd} 0 {F} {tr} {tr} {11*T+2.4n} {F})
+vinit  init  0 pwl(0 {vdd} {F} {vdd} {F+tr} 0)
+vc1r c1r 0 pulse(0 {vdd} {F+1.5n} {tr} {tr} {T/2-2.1n} {T})
+vc2r c2r 0 pulse(0 {vdd} {F+T/2+0.5n} {tr} {tr} {T/2-1.1n} {T})
+vtrk trk 0 pulse(0 1 {F} {tr} {tr} {10*T-0.2n} {F})
+bc1 c1 0 v = v(c1r)*v(trk)
+bc2 c2 0 v = v(c2r)*v(trk)
+""" + COMPLEMENTS
 
 
 class Bench:

@@ -49,7 +49,7 @@ from pathlib import Path
 import numpy as np
 
 from aub_sar import model
-from aub_sar.benchkit import COMPLEMENTS, Bench
+from aub_sar.benchkit import TH_PHASES, Bench
 
 ROOT = Path(__file__).resolve().parents[2]
 T = 71.4286e-9
@@ -396,19 +396,7 @@ vsn srcn 0 sin(0.55 {-AMP_DIFF / 2:.6f} {fin:.9g} 0 0 0)
 rsp srcp vinp 50
 rsn srcn vinn 50
 * phases of the th_tran bench: a reset frame, then period F
-vphi1e phi1e 0 pulse(0 {{vdd}} {{F+1.5n}} {{tr}} {{tr}} {{10*T-1.6n}} {{F}})
-vphi1d phi1d 0 pulse(0 {{vdd}} {{F+1.5n}} {{tr}} {{tr}} {{10*T-0.9n}} {{F}})
-vphi1  phi1  0 pulse(0 {{vdd}} {{F+1.5n}} {{tr}} {{tr}} {{10*T-0.6n}} {{F}})
-vphise phise 0 pulse(0 {{vdd}} {{F+1.5n}} {{tr}} {{tr}} {{11*T-1.6n}} {{F}})
-vphis  phis  0 pulse(0 {{vdd}} {{F+10*T+2.5n}} {{tr}} {{tr}} {{T-1.6n}} {{F}})
-vphi2  phi2  0 pulse({{vdd}} 0 {{F}} {{tr}} {{tr}} {{11*T+2.4n}} {{F}})
-vinit  init  0 pwl(0 {{vdd}} {{F}} {{vdd}} {{F+tr}} 0)
-vc1r c1r 0 pulse(0 {{vdd}} {{F+1.5n}} {{tr}} {{tr}} {{T/2-2.1n}} {{T}})
-vc2r c2r 0 pulse(0 {{vdd}} {{F+T/2+0.5n}} {{tr}} {{tr}} {{T/2-1.1n}} {{T}})
-vtrk trk 0 pulse(0 1 {{F}} {{tr}} {{tr}} {{10*T-0.2n}} {{F}})
-bc1 c1 0 v = v(c1r)*v(trk)
-bc2 c2 0 v = v(c2r)*v(trk)
-{COMPLEMENTS}
+{TH_PHASES}
 xth vinp vinn thp thn vcm vcmi vbcm ib_ota phi1 phi1b phi1e phi1eb phi1d phi1db
 + phis phisb phise phiseb phi2 phi2b c1 c1b c2 c2b init initb vdda 0 th
 * the DAC's load, 0.8 pF per side
