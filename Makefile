@@ -11,9 +11,25 @@ PYTHON   ?= python3
 # the interpreter with KLayout's Python module (and gdstk), for the layout script
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all tables cosim synth logic_profile flow layout layout_gds typ corners mismatch testmode testmode_deck model model_params plots datasheet test pytest rtl logic long crossings signoff pending clean
+.PHONY: deps_python deps_layout deps_plots deps_tools all tables cosim synth logic_profile flow layout layout_gds typ corners mismatch testmode testmode_deck model model_params plots datasheet test pytest rtl logic long crossings signoff pending clean
 
 all: cosim
+
+## Set-up: each target installs the Python packages it imports into the interpreter that runs it
+## (pip, from PyPI), and stops with a message naming a missing machine tool
+deps_python:
+	@$(PYTHON) -c 'import pytest, numpy' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy \
+	  || { echo "set-up: pytest and numpy are missing for $(PYTHON); install them: $(PYTHON) -m pip install pytest numpy" >&2; exit 1; }
+deps_layout:
+	@[ -x "$(PYTHON_EXE)" ] || { echo "set-up: $(PYTHON_EXE), the Python with KLayout's module, is missing (set PYTHON_EXE)" >&2; exit 1; }
+	@$(PYTHON_EXE) -c 'import gdstk' 2>/dev/null || $(PYTHON_EXE) -m pip install -q --disable-pip-version-check gdstk \
+	  || { echo "set-up: gdstk is missing for $(PYTHON_EXE); install it: $(PYTHON_EXE) -m pip install gdstk" >&2; exit 1; }
+deps_plots: deps_python
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q --disable-pip-version-check matplotlib \
+	  || { echo "set-up: matplotlib is missing for $(PYTHON); install it: $(PYTHON) -m pip install matplotlib" >&2; exit 1; }
+deps_tools:
+	@for tool in signoff ngspice iverilog vvp; do command -v $$tool >/dev/null \
+	  || { echo "set-up: $$tool is not installed on this machine (the kit's tool image provides it)" >&2; exit 1; }; done
 
 ## DC tables of the kit's devices at every corner (gm/ID, ID/W, gm/gds, fT, switch Ron, inverter delay)
 tables:
@@ -21,7 +37,7 @@ tables:
 
 ## The controller compiled for ngspice's d_cosim (Icarus)
 cosim: build/cosim/sar_ctrl.vvp
-build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+build/cosim/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv | deps_tools
 	mkdir -p build/cosim
 	iverilog -g2012 -o $@ rtl/sar_ctrl_cosim.sv rtl/sar_ctrl.sv
 
@@ -38,7 +54,7 @@ benches/logic_profile.inc: tools/logic_profile.py build/synth/sar_ctrl.spice
 
 ## The drawn track-and-hold core: the layout script (build/layout/th_core.gds, doc/th_core_layout.png)
 layout_gds: build/layout/th_core.gds
-build/layout/th_core.gds: layout/th_core.py layout/drawkit.py spice/th_core.spice spice/th_net.spice spice/ota.spice spice/cmfb.spice
+build/layout/th_core.gds: layout/th_core.py layout/drawkit.py spice/th_core.spice spice/th_net.spice spice/ota.spice spice/cmfb.spice | deps_layout
 	$(PYTHON_EXE) layout/th_core.py
 
 ## ... then its DRC, LVS, extraction and its row on the extracted core (signoff/th_core.toml)
@@ -46,7 +62,7 @@ layout: layout_gds
 	signoff run signoff/th_core.toml
 
 ## 8 samples of a -1 dBFS 3/8 fs sine at the typical corner, codes printed
-typ: cosim layout_gds
+typ: deps_tools deps_python cosim layout_gds
 	signoff sim $(CONFIG) sine --corner typ
 
 ## the same at every corner
@@ -62,7 +78,7 @@ mismatch: cosim layout_gds
 ## conversion of the same levels (benches/testmode.sp; figures in build/testmode)
 CODE ?= 512
 testmode: cosim layout_gds
-	signoff sim $(CONFIG) testmode --corner typ --at tcode=$(CODE) --out build/testmode -j 1
+	signoff sim long/aub_predictive_sar_long.toml testmode --corner typ --at tcode=$(CODE) --out build/testmode -j 1
 
 ## the test-mode deck, generated (benches/testmode.sp)
 testmode_deck:
@@ -77,7 +93,7 @@ MODEL_SRC := model/tb_model.sv model/aub_sar_model.sv model/th_model.sv model/cd
 build/model/tb_model.vvp: $(MODEL_SRC) model/params.svh
 	mkdir -p build/model
 	iverilog -g2012 -I model -o $@ $(MODEL_SRC)
-model: build/model/tb_model.vvp
+model: deps_python build/model/tb_model.vvp
 	@echo "== model: parameters $(MODEL_PARAMS)"; head -3 $(MODEL_PARAMS)
 	$(PYTHON) -m aub_sar.model check $(MODEL_PARAMS)
 	vvp -n build/model/tb_model.vvp +params=$(MODEL_PARAMS) +stim=sine +samples=4096 +bin=1843 \
@@ -101,8 +117,7 @@ model_params:
 SIGNOFF_BUILD ?= build/signoff
 RUN ?=
 MODEL_RUN ?=
-plots: model
-	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || { echo "plots: matplotlib is not installed for $(PYTHON); install it: $(PYTHON) -m pip install matplotlib" >&2; exit 1; }
+plots: deps_plots model
 	$(PYTHON) tools/plots.py --signoff-build $(SIGNOFF_BUILD) --model-build build/model \
 	  --run "$(RUN)" --model-run "$(MODEL_RUN)" --out doc
 
@@ -113,7 +128,7 @@ datasheet: plots
 	$(PYTHON) tools/datasheet.py --signoff-build $(SIGNOFF_BUILD) --model-build build/model \
 	  --run "$(RUN)" --model-run "$(MODEL_RUN)" --doc doc --out doc/datasheet.md
 
-pytest:
+pytest: deps_python
 	$(PYTHON) -m pytest -q tests
 
 ## the controller's self-checking Icarus bench (reset in mid-frame, valid, no X after reset),
@@ -134,7 +149,7 @@ flow:
 
 ## pytest and the controller's Icarus bench, then `signoff run` whole on each configuration in signoff/
 ## (the configurations run side by side, each into its own log, printed whole when all have ended)
-test: pytest rtl cosim synth layout_gds
+test: deps_tools pytest rtl cosim synth layout_gds
 	@mkdir -p build/test; pids=""; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  signoff run $$config > build/test/$$name.log 2>&1 & pids="$$pids $$!:$$config"; \

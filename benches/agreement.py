@@ -83,9 +83,9 @@ def sine_deck(header, netlist, cosim, samples):
         raise ValueError("the controller's d_cosim line ($ROOT/build/cosim/sar_ctrl.vvp) not found once")
     if samples < 8:
         # a shortened deck: the run ends after sample N's code, the later samples' measures go
-        text, n = re.subn(r"tend=\{F0\+140\*T\}", f"tend={{F0+{28 + 14 * samples}*T}}", text)
+        text, n = re.subn(r"tend=\{F0\+137\*T\}", f"tend={{F0+{25 + 14 * samples}*T}}", text)
         if n != 1:
-            raise ValueError("benches/sine.sp: tend={F0+140*T} not found")
+            raise ValueError("benches/sine.sp: tend={F0+137*T} not found")
         keep = []
         for line in text.splitlines():
             m = re.match(r"^\.meas\s+tran\s+(tsamp|vin|out|valid)(\d+)\b", line, re.I)

@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * ripple_4m7.sp: 30 mVpp 4.7 MHz supply ripple moves a held mid-scale code by 1 LSB peak or less
 * ----------------------------------------------------------------------------
-* input at the centre of code 512; frames 1, 2 quiet; ripple on the supply source (before the
-* shared 1 ohm) from frame 3 through frame 10: eight conversions
-.param tend={F0+165*T} vripple=30m fripple=4.7meg trip={F0+42*T}
+* input at the centre of code 512; frame 1 quiet; ripple on the supply source (before the
+* shared 1 ohm) from frame 2 through frame 9: eight conversions
+.param tend={F0+151*T} vripple=30m fripple=4.7meg trip={F0+28*T}
 .include macro.inc
 vsp vsrcp 0 {0.55+0.25*LSB}
 vsn vsrcn 0 {0.55-0.25*LSB}
@@ -27,8 +27,6 @@ vsn vsrcn 0 {0.55-0.25*LSB}
 .meas tran valid8 find v(valid) at={F0+136.5*T}
 .meas tran out9 find v(code) at={F0+150.5*T}
 .meas tran valid9 find v(valid) at={F0+150.5*T}
-.meas tran out10 find v(code) at={F0+164.5*T}
-.meas tran valid10 find v(valid) at={F0+164.5*T}
 * The last measure: the run reached its end (the post refuses a log without it).
 .meas tran bench_done param='1'
 .end

@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 * sampling instant: phi1e falling in each frame, input read at the pins then; sample k's code
 * read in cycle 10.5 of frame k+1; the post (python/aub_sar/bench.py) gives the worst error
-.param fin={3/(8*14*T)} amp={0.5*10**(-1/20)} tend={F0+140*T} vripple=0 fripple=125k trip=0
+.param fin={3/(8*14*T)} amp={0.5*10**(-1/20)} tend={F0+137*T} vripple=0 fripple=125k trip=0
 .include macro.inc
 vsp vsrcp 0 sin(0.55 {amp/2} {fin} {F0} 0 20)
 vsn vsrcn 0 sin(0.55 {-amp/2} {fin} {F0} 0 20)

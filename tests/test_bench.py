@@ -53,7 +53,7 @@ def test_main_exits_non_zero_on_a_cut_log(tmp_path, capsys):
 
 
 def test_ripple_shift():
-    lines = ["vdd_v = 1.2", "err_v = 0"] + [f"out{k} = {c}\nvalid{k} = 1.2" for k, c in enumerate([512, 512, 512, 513, 511, 512, 514, 512, 512, 512], 1)]
+    lines = ["vdd_v = 1.2", "err_v = 0"] + [f"out{k} = {c}\nvalid{k} = 1.2" for k, c in enumerate([512, 512, 513, 511, 512, 514, 512, 512, 512], 1)]
     figures = bench.ripple("\n".join(lines + ["bench_done = 1"]))
     assert figures["code_shift_lsb"] == 2 and figures["quiet_code"] == 512
 

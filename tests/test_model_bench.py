@@ -97,10 +97,10 @@ def test_agreement_deck_inlines_and_shortens(tmp_path):
     deck = ag.sine_deck("HEADER", "NET", "cosim0001", 2)
     assert ".include HEADER" in deck and ".include NET" in deck
     assert "./cosim0001" in deck and "$ROOT" not in deck
-    assert "tend={F0+56*T}" in deck
+    assert "tend={F0+53*T}" in deck
     assert "out2 " in deck and "out3 " not in deck and "bench_done" in deck
     full = ag.sine_deck("HEADER", "NET", "cosim0001", 8)
-    assert "tend={F0+140*T}" in full and "out8 " in full
+    assert "tend={F0+137*T}" in full and "out8 " in full
 
 
 def test_agreement_source_matches_the_sine_deck():

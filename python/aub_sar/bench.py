@@ -69,7 +69,7 @@ def dc_levels(text, count=8):
     return out
 
 
-def ripple(text, quiet=2, count=8):
+def ripple(text, quiet=1, count=8):
     total = quiet + count
     found = values(text, [f"{n}{k}" for n in ("out", "valid") for k in range(1, total + 1)] + ["err_v", "vdd_v"])
     _checked(found, total, found["vdd_v"])
