@@ -11,7 +11,7 @@ PYTHON   ?= python3
 # the interpreter with KLayout's Python module (and gdstk), for the layout script
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: deps_python deps_layout deps_plots deps_tools all tables cosim synth logic_profile flow layout layout_gds typ corners mismatch testmode testmode_deck model model_params plots datasheet test pytest rtl logic long crossings signoff pending clean
+.PHONY: deps_python deps_layout deps_plots deps_tools all tables cosim synth logic_profile flow layout layout_gds typ corners mismatch testmode testmode_deck model model_params plots datasheet test pytest rtl logic long crossings mosfets signoff pending clean
 
 all: cosim
 
@@ -169,6 +169,16 @@ long: cosim layout_gds
 CROSSINGS := ff_lowv_hot,ff_passives_wcs,ss_passives_bcs,ss_passives_bcs_hot
 crossings: layout_gds
 	signoff sim long/crossings.toml bias phasegen comparator stability --corner $(CROSSINGS) --out build/crossings
+
+## MOSFETs of each block of the macro; EXTRACTED=path counts the drawn core from its extraction
+## (a signoff run's netlists/th_core.spice)
+PDK_ROOT ?= /opt/pdk
+MOSFET_FILES := spice/aub_sar.spice spice/th.spice spice/th_core.spice spice/th_net.spice spice/ota.spice \
+  spice/cmfb.spice spice/bias.spice spice/cdac.spice spice/preamp.spice spice/latch.spice spice/phasegen.spice \
+  $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+EXTRACTED ?=
+mosfets:
+	$(PYTHON) tools/mosfet_count.py aub_sar $(MOSFET_FILES) $(if $(EXTRACTED),--extracted th_core=$(EXTRACTED))
 
 pending:
 	@echo "== signoff/pending (unmet figures and parts not built yet)"; cat signoff/pending
