@@ -10,11 +10,14 @@
 //   (Cm + Cb + Cpt) dt - Cb dl       = sum_MSB C_i (vb_i - vs) + q_t
 //   -Cb dt + (Cl + Cb + Cpl) dl      = sum_LSB C_j (vb_j - vs) + q_l
 // gives the top plate v_t = vcmt + dt. q_t, q_l: the kT/C charge left on each node when its
-// switch opens, N(0, sqrt(k T C_node)), drawn each frame at a fixed seed.
+// switch opens, N(0, sqrt(k T C_node)), drawn each frame at a fixed seed; zero with NOISE = 0
+// (the mismatch stays).
 
 `timescale 1ps / 1fs
 
-module cdac_model (
+module cdac_model #(
+    parameter bit NOISE = 1'b1
+) (
     input  real        thp,
     input  real        thn,
     input  logic       top_en,
@@ -102,7 +105,7 @@ module cdac_model (
   always @(negedge top_en) begin
     vs[0] = thp;
     vs[1] = thn;
-    for (s = 0; s < 2; s = s + 1) begin
+    if (NOISE) for (s = 0; s < 2; s = s + 1) begin
       q_t[s] = $sqrt(K_BOLTZMANN * temp_k * (c_msb(s) + cb[s] + cpar_top + cin_pre)) * `GAUSS(seed_n);
       q_l[s] = $sqrt(K_BOLTZMANN * temp_k * (c_lsb(s) + cb[s] + cpar_l)) * `GAUSS(seed_n);
     end

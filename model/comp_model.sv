@@ -2,6 +2,7 @@
 //
 //   strobe on the falling clock edge while comp_en is high;
 //   v = (dacn - dacp) + offset + n,  n ~ N(0, noise_v) drawn each decision at a fixed seed
+//       (n = 0 with NOISE = 0)
 //   comp = (v > 0); rdy rises t_res after the strobe,
 //   t_res = t_qlsb + tau * ln(v_qlsb / |v|) for |v| < v_qlsb, else t_qlsb (regeneration),
 //   v_qlsb = a quarter LSB at the top plates (a_top * LSB / 4).
@@ -10,7 +11,9 @@
 
 `timescale 1ps / 1fs
 
-module comp_model (
+module comp_model #(
+    parameter bit NOISE = 1'b1
+) (
     input  logic clk,
     input  logic comp_en,
     input  real  dacp,
@@ -36,7 +39,8 @@ module comp_model (
   end
 
   always @(negedge clk) if (comp_en === 1'b1) begin
-    v = (dacn - dacp) + offset + noise * `GAUSS(seed);
+    v = (dacn - dacp) + offset;
+    if (NOISE) v = v + noise * `GAUSS(seed);
     t_res = t_qlsb;
     if (v == 0.0) t_res = 1.0;
     else if ((v < 0.0 ? -v : v) < v_qlsb) t_res = t_qlsb + tau * $ln(v_qlsb / (v < 0.0 ? -v : v));

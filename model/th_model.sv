@@ -8,11 +8,13 @@
 // vin is the bench's differential input, refreshed every few hundred ps; its value at t_s is the
 // straight line through its last two refreshes. The held value reaches thp/thn when hold rises
 // and stays there until the next one. With +vs_out=FILE each sample's time (s), vs and vh (V)
-// are written a line each.
+// are written a line each. NOISE = 0 leaves out n_ktc and n_ota (the logic bench's reference).
 
 `timescale 1ps / 1fs
 
-module th_model (
+module th_model #(
+    parameter bit NOISE = 1'b1
+) (
     input  real  vinp,
     input  real  vinn,
     input  logic track,
@@ -77,7 +79,8 @@ module th_model (
     if (t_sample > 0.0) #(t_sample * 1e12);
     vs = vin_at($realtime * 1e-12 + ((t_sample < 0.0) ? t_sample : 0.0));
     vh = offset + gain * (vs + k2 * vs * vs + k3 * vs * vs * vs);
-    held = vh + sigma_ktc * `GAUSS(seed) + ota_noise * `GAUSS(seed);
+    held = vh;
+    if (NOISE) held = held + sigma_ktc * `GAUSS(seed) + ota_noise * `GAUSS(seed);
     if (fd_vs != 0) $fdisplay(fd_vs, "%.9e %.9e %.9e", $realtime * 1e-12, vs, held);
   end
 

@@ -11,7 +11,8 @@
 module ideal_converter #(
     parameter real VFS   = 1.0,   // full scale, V peak-to-peak differential
     parameter real T_DEC = 2.0,   // strobe to decision, ns
-    parameter int  SEED  = 7
+    parameter int  SEED  = 7,
+    parameter bit  NOISE = 1'b1   // 0: a strobe with nothing sampled decides 0, not at random
 ) (
     input  logic       clk,
     input  logic       init,
@@ -24,7 +25,8 @@ module ideal_converter #(
     input  real        vin,        // differential input, V
     input  logic       unresolve,  // the next strobe leaves the latch undecided
     output logic       comp,
-    output logic       rdy
+    output logic       rdy,
+    output real        vcomp       // comparator input at the last strobe, V (comp = vcomp >= 0)
 );
 
   // Track-and-hold: the input at the sampling edge (phi1e falls with track).
@@ -68,7 +70,9 @@ module ideal_converter #(
       if (unresolve) begin
         rdy = 1'b0;
       end else begin
-        comp = sampled_ok ? (sampled >= vdac(code_p, code_n)) : 1'($urandom(seed));
+        if (sampled_ok) vcomp = sampled - vdac(code_p, code_n);
+        else            vcomp = (NOISE && 1'($urandom(seed))) ? VFS : -VFS;  // random level
+        comp = (vcomp >= 0.0);
         rdy  = 1'b1;
       end
     end
@@ -78,8 +82,9 @@ module ideal_converter #(
   end
 
   initial begin
-    comp = 1'b0;
-    rdy  = 1'b0;
+    comp  = 1'b0;
+    rdy   = 1'b0;
+    vcomp = 0.0;
   end
 
 endmodule

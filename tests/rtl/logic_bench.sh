@@ -10,9 +10,10 @@
 #                  model's blocks; ideal_converter is the ideal one)
 #   CONVERTER_SRC  its source files (default the model's)
 #   MODEL_PARAMS   the model's parameter file (default model/typ.params)
-#   CODE_TOL       LSB allowed between a code or a test decision and the ideal (default 5 with
-#                  the model: its offset, gain, mismatch and noise, up to 4 LSB at the ends
-#                  of the ramp with model/typ.params; 0 with the ideal converter)
+#   CODE_TOL       LSB allowed between a valid code and the code of the same sample from the
+#                  converter run alongside with its noise off (default 1 with the model, whose
+#                  noise moves a code by one LSB at most with model/typ.params; 0 with the
+#                  ideal converter)
 set -eu
 command -v iverilog >/dev/null || { echo "iverilog not found" >&2; exit 1; }
 command -v vvp >/dev/null || { echo "vvp not found" >&2; exit 1; }
@@ -20,7 +21,7 @@ OUT="${LOGIC_WORK:-${SIGNOFF_DIR:-build/logic}}"
 CONVERTER="${CONVERTER:-model_converter}"
 if [ "$CONVERTER" = model_converter ]; then
   CONVERTER_SRC="${CONVERTER_SRC:-tests/rtl/model_converter.sv model/th_model.sv model/cdac_model.sv model/comp_model.sv}"
-  CODE_TOL="${CODE_TOL:-5}"
+  CODE_TOL="${CODE_TOL:-1}"
 else
   CONVERTER_SRC="${CONVERTER_SRC:-tests/rtl/ideal_converter.sv}"
   CODE_TOL="${CODE_TOL:-0}"

@@ -16,7 +16,7 @@ module logic_tb;
 
   localparam real T   = 1000.0 / 14.0;   // 14 MHz, ns
   localparam real LSB = 1.0 / 1024.0;    // V
-  localparam int  TOL = `CODE_TOL;       // LSB: codes and decisions against the ideal
+  localparam int  TOL = `CODE_TOL;       // LSB: codes against the noise-free converter's
   localparam logic [9:0] MID = 10'b1000000000;
   localparam int  RAMP_FRAMES = 2072;    // -0.5 V - 3 LSB .. +0.5 V + 3 LSB at 0.5 LSB a frame
 
@@ -25,11 +25,28 @@ module logic_tb;
   logic comp, rdy;
   logic track, settle, hold, comp_en, top_en, init, valid, test_dout, err;
   logic [9:0] code_p, code_n, data;
-  real vin = 0.0;
+  real vin = 0.0, vcomp;
 
   sar_ctrl dut (.*);
   `CONVERTER conv (.clk, .init, .track, .hold, .comp_en, .top_en, .code_p, .code_n, .vin,
-                   .unresolve, .comp, .rdy);
+                   .unresolve, .comp, .rdy, .vcomp);
+
+  // --- noise-free reference ---------------------------------------------------------------
+  // The same converter with its noise off, on the bench's own phases and SAR, converts every
+  // sample alongside the controller, so a code differs from its reference by noise alone.
+  integer     ref_cyc = -1;        // -1: in reset
+  integer     rel_edges = 0;       // rising edges since rst_n rose
+  logic [9:0] ref_code = 10'b1000000000;
+  logic       ref_top_en = 1'b1, ref_comp, ref_rdy;
+  real        ref_vcomp;
+  wire        ref_init  = (ref_cyc < 0);
+  wire        ref_track = (ref_cyc >= 0 && ref_cyc <= 9);
+  wire        ref_hold  = (ref_cyc >= 11);
+
+  `CONVERTER #(.NOISE(1'b0)) noiseless (
+      .clk, .init(ref_init), .track(ref_track), .hold(ref_hold), .comp_en(ref_track),
+      .top_en(ref_top_en), .code_p(ref_code), .code_n(~ref_code), .vin, .unresolve(1'b0),
+      .comp(ref_comp), .rdy(ref_rdy), .vcomp(ref_vcomp));
 
   // Every output bit, as one vector (Icarus 13 reads $isunknown of a concatenation as unknown).
   wire [47:0] outs = {track, settle, hold, comp_en, top_en, init, code_p, code_n, data, valid,
@@ -50,14 +67,7 @@ module logic_tb;
     end
   endtask
 
-  // --- ideal code and DAC level ------------------------------------------------------------
-  function automatic integer ideal_code(input real v);
-    real k;
-    k = $floor(v / LSB) + 512.0;
-    if (k < 0.0) return 0;
-    if (k > 1023.0) return 1023;
-    return integer'(k);
-  endfunction
+  // --- DAC level and SAR step --------------------------------------------------------------
   function automatic real vdac(input logic [9:0] code);
     return (real'(code) - 512.0) * LSB;
   endfunction
@@ -73,8 +83,6 @@ module logic_tb;
   endfunction
 
   // --- reference of the controller's outputs, cycle by cycle ------------------------------
-  integer     ref_cyc = -1;        // -1: in reset
-  integer     rel_edges = 0;       // rising edges since rst_n rose
   logic [2:0] pin_hist = 3'b000;   // test at this edge, one before, two before
   bit         ref_mode = 1'b0;     // this frame in test mode
   bit         ref_real = 1'b0;     // this frame converts a real sample
@@ -90,15 +98,24 @@ module logic_tb;
     last_ok     = 1'b1;
   end
 
+  // DAC code at each strobe
+  logic [9:0] strobe_code = 10'd0;
+  always @(negedge clk) if (comp_en === 1'b1) strobe_code = code_p;
+
   // Scenario phase and counters.
   bit     in_ramp = 1'b0;
-  integer prev_ramp_code = -1;
   bit     seen [1024];
-  integer codes_compared = 0, ramp_codes = 0, test_frames = 0, tdout_checks = 0;
+  integer codes_compared = 0, codes_off_by_one = 0, worst_difference = 0, ramp_codes = 0;
+  integer test_frames = 0, tdout_checks = 0, near_decisions = 0;
   integer stream_ones = 0, stream_zeros = 0, mode_entries = 0, mode_exits = 0;
   integer first_codes_after_test = 0, unresolved_codes = 0;
-  bit     frame_unresolved = 1'b0;
+  bit     frame_unresolved = 1'b0, ref_unresolved = 1'b0;
   bit     was_test = 1'b0;
+
+  // Judged a quarter cycle after the edge: a code or a test decision registered there.
+  bit         judge_code = 1'b0, judge_decision = 1'b0, want_dout = 1'b0;
+  logic [9:0] ref_data = 10'd0;
+  real        decision_vcomp = 0.0;
 
   task automatic reset_ref();
     ref_cyc = -1;
@@ -112,6 +129,8 @@ module logic_tb;
     exp_valid = 1'b0;
     exp_tdout = 1'b0;
     exp_err = 1'b0;
+    ref_code = MID;
+    ref_top_en = 1'b1;
     last_ok = 1'b0;
     conv_ok = 1'b0;
     was_test = 1'b0;
@@ -146,10 +165,13 @@ module logic_tb;
   end
 
   always @(posedge clk) begin : reference
-    integer c;
-    logic d, r;
-    d = comp;            // what the controller registers at this edge
-    r = rdy;
+    integer c, difference;
+    logic d, r, rd;
+    d  = comp;           // what the controller registers at this edge
+    r  = rdy;
+    rd = ref_comp;
+    judge_code = 1'b0;
+    judge_decision = 1'b0;
     if (rst_n) begin
       rel_edges++;
       pin_hist = {pin_hist[1:0], test};
@@ -158,40 +180,25 @@ module logic_tb;
       if (c >= 0 && c <= 9) begin
         if (ref_real && r !== 1'b1) exp_err = 1'b1;
         if (r !== 1'b1) frame_unresolved = 1'b1;
+        if (ref_rdy !== 1'b1) ref_unresolved = 1'b1;
         if (ref_mode) begin
           exp_tdout = d;
-          if (conv_ok && r === 1'b1) begin
-            tdout_checks++;
-            if (d) stream_ones++; else stream_zeros++;
-            if (absr(conv_sample - vdac(ref_tc)) > TOL * LSB)
-              check(d == (conv_sample >= vdac(ref_tc)),
-                    $sformatf("test decision %b for sample %f V against code %0d", d,
-                              conv_sample, ref_tc));
+          // Every resolved test decision, judged by the comparator input at its strobe.
+          if (r === 1'b1) begin
+            judge_decision = 1'b1;
+            decision_vcomp = vcomp;
+            want_dout      = (vcomp >= 0.0);
           end
         end else begin
           exp_code = sar_step(exp_code, c, d);
+          ref_code = sar_step(ref_code, c, rd);
           if (c == 9) begin
             exp_data  = exp_code;
             exp_valid = ref_real;
-            // A code with an undecided bit is flagged by err, not judged against the ideal.
+            ref_data  = ref_code;
+            // A code with an undecided bit is flagged by err, not judged.
             if (conv_ok && frame_unresolved) unresolved_codes++;
-            if (conv_ok && !frame_unresolved) begin
-              codes_compared++;
-              check(absr(real'(exp_code) - real'(ideal_code(conv_sample))) <= TOL,
-                    $sformatf("code %0d of sample %f V, ideal %0d", exp_code, conv_sample,
-                              ideal_code(conv_sample)));
-              if (was_test) begin
-                first_codes_after_test++;
-                was_test = 1'b0;
-              end
-              if (in_ramp) begin
-                ramp_codes++;
-                seen[exp_code] = 1'b1;
-                check(integer'(exp_code) >= prev_ramp_code - TOL,
-                      $sformatf("ramp code %0d after %0d", exp_code, prev_ramp_code));
-                prev_ramp_code = exp_code;
-              end
-            end
+            judge_code = !frame_unresolved;
           end
         end
       end
@@ -203,6 +210,7 @@ module logic_tb;
         if (rel_edges > 3) frames_since_reset++;
         ref_real    = (frames_since_reset >= 1);
         frame_unresolved = 1'b0;
+        ref_unresolved   = 1'b0;
         conv_sample = last_sample;
         conv_ok     = last_ok;
         if (pin_hist[2] && !ref_mode) mode_entries++;
@@ -211,21 +219,60 @@ module logic_tb;
         if (ref_mode) begin
           ref_tc    = test_code;
           exp_code  = test_code;
+          ref_code  = test_code;
           exp_valid = 1'b0;
           test_frames++;
           was_test = 1'b1;
         end else begin
           exp_code  = MID;
+          ref_code  = MID;
           exp_tdout = 1'b0;
         end
       end
     end
-    #(T / 4) if (rst_n) check_outputs("after a rising edge");
+    #(T / 4) if (rst_n) begin
+      check_outputs("after a rising edge");
+
+      // Each valid code against the noise-free converter's code of the same sample.
+      if (judge_code && valid === 1'b1) begin
+        difference = integer'(data) - integer'(ref_data);
+        if (difference < 0) difference = -difference;
+        codes_compared++;
+        if (difference == 1) codes_off_by_one++;
+        if (difference > worst_difference) worst_difference = difference;
+        check(conv_ok, $sformatf("code %0d valid with no sample taken", data));
+        check(!ref_unresolved, $sformatf("noise-free converter undecided for code %0d", data));
+        check(difference <= TOL, $sformatf("code %0d of sample %f V, noise-free %0d", data,
+                                           conv_sample, ref_data));
+        if (was_test) begin
+          first_codes_after_test++;
+          was_test = 1'b0;
+        end
+        if (in_ramp) begin
+          ramp_codes++;
+          seen[data] = 1'b1;
+        end
+      end
+
+      // Each test decision: the DAC on the test code at its strobe, the pin the input's sign.
+      if (judge_decision) begin
+        tdout_checks++;
+        if (want_dout) stream_ones++; else stream_zeros++;
+        if (absr(decision_vcomp) < LSB) near_decisions++;
+        check(strobe_code == ref_tc,
+              $sformatf("DAC on code %0d at a test strobe, test code %0d", strobe_code, ref_tc));
+        check(test_dout == want_dout,
+              $sformatf("test_dout %b, comparator input %0.4f mV (test code %0d)", test_dout,
+                        decision_vcomp * 1e3, ref_tc));
+      end
+    end
   end
 
   // top_en in the low half: high from the falling edge in cycle 10 to that in cycle 13; after
   // a reset's release it falls on the falling edge after rst_s rises (second edge).
   always @(negedge clk) begin
+    if (rst_n && ref_cyc < 0) ref_top_en = (rel_edges < 2);
+    else if (rst_n) ref_top_en = (ref_cyc >= 10 && ref_cyc <= 12);
     #(T / 4);
     if (rst_n) begin
       if (ref_cyc < 0) check(top_en == (rel_edges < 2), "top_en half a cycle before cycle 0");
@@ -377,10 +424,14 @@ module logic_tb;
       foreach (seen[i]) if (!seen[i]) e_zeros++;
       check(e_zeros == 0, $sformatf("%0d codes missing from the ramp", e_zeros));
     end
+    check(codes_compared >= RAMP_FRAMES + 50, $sformatf("only %0d codes compared",
+                                                         codes_compared));
     check(test_frames >= 25, $sformatf("only %0d test frames", test_frames));
     check(mode_entries >= 6 && mode_exits >= 6,
           $sformatf("test mode entered %0d, left %0d times", mode_entries, mode_exits));
     check(tdout_checks >= 200, $sformatf("only %0d test decisions", tdout_checks));
+    check(near_decisions >= 20,
+          $sformatf("only %0d test decisions within 1 LSB of the transition", near_decisions));
     check(stream_ones > 0 && stream_zeros > 0, "the test stream never moved");
     check(unresolved_codes == 1, $sformatf("%0d codes with an undecided bit, expected 1",
                                            unresolved_codes));
@@ -388,9 +439,12 @@ module logic_tb;
           $sformatf("only %0d codes checked right after test mode", first_codes_after_test));
 
     $display("codes_compared = %0d", codes_compared);
+    $display("codes_off_by_one = %0d", codes_off_by_one);
+    $display("worst_code_difference = %0d", worst_difference);
     $display("ramp_codes = %0d", ramp_codes);
     $display("test_frames = %0d", test_frames);
-    $display("test_decisions = %0d (%0d ones)", tdout_checks, stream_ones);
+    $display("test_decisions = %0d (%0d ones, %0d within 1 LSB)", tdout_checks, stream_ones,
+             near_decisions);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

@@ -1,11 +1,11 @@
 // ------------------------------------------------------------------------------------------
-// model_converter.sv: the real-number model's track-and-hold, DAC and comparator around
-// sar_ctrl, with the logic bench's converter ports
+// model_converter.sv: the real-number model's blocks as the logic bench's converter
 // ------------------------------------------------------------------------------------------
 `timescale 1ps / 1fs
 
 module model_converter #(
-    parameter real VCM = 0.55   // input common mode, V
+    parameter real VCM   = 0.55,   // input common mode, V
+    parameter bit  NOISE = 1'b1    // 0: every block without its noise
 ) (
     input  logic       clk,
     input  logic       init,
@@ -18,7 +18,8 @@ module model_converter #(
     input  real        vin,        // differential input, V
     input  logic       unresolve,  // the next strobe leaves the latch undecided
     output logic       comp,
-    output logic       rdy
+    output logic       rdy,
+    output real        vcomp       // comparator input at the last strobe, V (comp = vcomp > 0)
 );
   real vinp = VCM, vinn = VCM;
   real thp, thn, dacp, dacn;
@@ -29,13 +30,14 @@ module model_converter #(
     vinn = VCM - vin / 2.0;
   end
 
-  th_model u_th (.vinp, .vinn, .track, .hold, .thp, .thn);
-  cdac_model u_dac (.thp, .thn, .top_en, .code_p, .code_n, .dacp, .dacn);
-  comp_model u_comp (.clk, .comp_en, .dacp, .dacn, .comp(comp_m), .rdy(rdy_m));
+  th_model #(.NOISE(NOISE)) u_th (.vinp, .vinn, .track, .hold, .thp, .thn);
+  cdac_model #(.NOISE(NOISE)) u_dac (.thp, .thn, .top_en, .code_p, .code_n, .dacp, .dacn);
+  comp_model #(.NOISE(NOISE)) u_comp (.clk, .comp_en, .dacp, .dacn, .comp(comp_m), .rdy(rdy_m));
 
-  // unresolve: the latch stays undecided for that strobe
+  // Unresolved strobe
   logic held_open = 1'b0;
   always @(negedge clk) held_open = (comp_en === 1'b1) && unresolve;
-  assign comp = comp_m;
-  assign rdy  = rdy_m && !held_open;
+  assign comp  = comp_m;
+  assign rdy   = rdy_m && !held_open;
+  assign vcomp = u_comp.v;
 endmodule

@@ -58,7 +58,7 @@ registered 14 cycles after its sampling edge (phi1e falling at the end of cycle 
 | `tools/testmode_deck.py`, `benches/testmode.sp` | test mode on the macro: the generator of the deck and the deck it writes (`make testmode CODE=512`) |
 | `tests/faults/` | the planted faults (a circuit fault in phasegen, a circuit fault in the DAC's bridge for the model's row, a layout fault in the core's script, a logic fault in the controller), each a patch that signoff applies to a copy |
 | `signoff/` | the sign-off configurations (the macro's, of kind models; th_core's, of kind analog), the locked limits, and `pending` |
-| `tests/rtl/` | the controller's Icarus self-check, its reset test (`logic_reset`), and the logic bench around the real-number model's track-and-hold, DAC and comparator (`logic`: codes of a ramp, reset in mid-frame, test mode in and out, err on an unresolved decision; `tests/rtl/logic_bench.sh`; `tests/rtl/ideal_converter.sv` is its ideal converter) |
+| `tests/rtl/` | the controller's Icarus self-check, its reset test (`logic_reset`), and the logic bench around the real-number model's track-and-hold, DAC and comparator (`logic`: codes of a ramp, reset in mid-frame, test mode in and out, err on an unresolved decision; `tests/rtl/logic_bench.sh`; `tests/rtl/ideal_converter.sv` is its ideal converter). Each valid code must lie within 1 LSB of the code that the same blocks with their noise off give for the same sample, and each test-mode decision must match the sign of the comparator's input at its strobe, with the DAC on the test code |
 | `doc/crossings.md`, `long/crossings.toml` | the blocks' short benches at the crossings of the ranges outside the lock's corners (`make crossings`) |
 | `doc/vcmt.md`, `long/vcmt_split*.sp` | vcmt's movement split between the DAC's top-plate charge and the shared supply's bounce (DR-15), four-frame runs outside CI (`make long BENCH=vcmt_split CORNER=slow_cold`) |
 | `doc/design_review.rst`, `doc/failures.md` | the design review table (every finding, its test or run and result) and the design failures met |
