@@ -22,6 +22,7 @@ deps_python:
 	  || { echo "set-up: pytest and numpy are missing for $(PYTHON); install them: $(PYTHON) -m pip install pytest numpy" >&2; exit 1; }
 deps_layout:
 	@[ -x "$(PYTHON_EXE)" ] || { echo "set-up: $(PYTHON_EXE), the Python with KLayout's module, is missing (set PYTHON_EXE)" >&2; exit 1; }
+	@$(PYTHON_EXE) -c 'import klayout.db' 2>/dev/null || { echo "set-up: KLayout's Python module is missing for $(PYTHON_EXE); set PYTHON_EXE to the interpreter that has it, or install it: $(PYTHON_EXE) -m pip install klayout" >&2; exit 1; }
 	@$(PYTHON_EXE) -c 'import gdstk' 2>/dev/null || $(PYTHON_EXE) -m pip install -q --disable-pip-version-check gdstk \
 	  || { echo "set-up: gdstk is missing for $(PYTHON_EXE); install it: $(PYTHON_EXE) -m pip install gdstk" >&2; exit 1; }
 deps_plots: deps_python
@@ -159,11 +160,14 @@ test: deps_tools pytest rtl cosim synth layout_gds
 	  echo "== signoff run $$config"; cat build/test/$$name.log; \
 	done; exit $$status
 
-## a long run outside CI: make long BENCH=ripple_4m7 CORNER=typ
-BENCH  ?= ripple_4m7
-CORNER ?= typ
+## a long run outside CI: make long BENCH=ripple_4m7 CORNER=typ (SAMPLES=2 for ripple_mismatch);
+## the results table is doc/long_runs.md
+BENCH   ?= ripple_4m7
+CORNER  ?= typ
+SAMPLES ?=
 long: cosim layout_gds
-	signoff sim long/aub_predictive_sar_long.toml $(BENCH) --corner $(CORNER) --out build/long/$(BENCH)
+	signoff sim long/aub_predictive_sar_long.toml $(BENCH) --corner $(CORNER) $(if $(SAMPLES),--samples $(SAMPLES)) \
+	  --out build/long/$(BENCH)_$(CORNER)
 
 ## the blocks' short benches at the crossings of the ranges outside the lock's corners (long/crossings.toml)
 CROSSINGS := ff_lowv_hot,ff_passives_wcs,ss_passives_bcs,ss_passives_bcs_hot

@@ -560,3 +560,22 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   (benches/macro.inc) and in the model bench's own transient decks, where it was run; the block
   benches are back on ngspice's default Sparse 1.3, as in every CI run before. sine at fast_hot
   stays listed with the simulator's cause.
+
+## Design failures: the worst corner at its cause
+
+- **The logic bench judged the controller loosely.** Codes were held within 5 LSB of the ideal
+  transfer and test-mode decisions were judged only more than 5 LSB from the DAC level, because a
+  noisy model was compared with an ideal converter. Fix: the model's blocks take a NOISE
+  parameter, and the bench runs a second, noise-free copy of the same blocks on the same input,
+  phased by the bench's own frame counter and SAR steps; each code must be within 1 LSB of that
+  copy's code, and each test decision must equal the sign of the comparator's input at its
+  strobe (logic bench runs of this change: 491 of 2140 codes one LSB off, none more; eight other
+  seed sets gave the same worst case).
+- **The logic current profile was stale.** It had been recorded from the 189-cell controller,
+  while the controller with test mode has 214 cells (0.642 and 0.563 pC at the rising and falling
+  edge against 0.574 and 0.516). Fix: regenerated with `make synth logic_profile`; it must be
+  regenerated whenever rtl/sar_ctrl.sv changes.
+- **sine at fast_hot stopped on "timestep too small".** With xtrtol 7 the whole-macro decks at
+  fast_hot stopped at 3.97 to 5.75 us. Fix: xtrtol 14, which loosens XSPICE's truncation
+  tolerance only as far as the held output allows; the sine deck at fast_hot then ran to its end
+  with the codes of the earlier runs (signoff sim build/runs/sine_fh_gear, 2026-12-25).
