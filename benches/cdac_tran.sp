@@ -11,6 +11,7 @@ rrp   vrp0 vrefp 5
 vrn   vrn0 0 0.30
 rrn   vrn0 vrefn 5
 vct   vcmt 0 0.30
+vcm   vcm 0 0.55
 * sampled input: frames f0 0 V, f1 +31.5 LSB (on the bridge's 543/544 transition), f2 -0.45 V,
 * around 0.55 V through 100 ohm (the T/H output)
 vin   vin 0 pwl(0 0 785.73n 0 786.23n 30.7617m 1571.46n 30.7617m 1571.96n -0.45)
@@ -18,12 +19,15 @@ ethp  thp0 0 vol = '0.55 + 0.5*v(vin)'
 ethn  thn0 0 vol = '0.55 - 0.5*v(vin)'
 rthp  thp0 thp 100
 rthn  thn0 thn 100
-* phases, frame 11 T = 785.73 ns: samp 1 ns .. 4 T, sampt 1 ns .. 3.5 T (opens half a cycle
-* before samp), sampb 4 T + 1 ns .. 11 T
+* phases, frame 11 T = 785.73 ns: samp 1 ns .. 4 T, sampb 4 T + 1 ns .. 11 T, sampt from half a
+* cycle before the frame to 3.5 T (opens half a cycle before samp), as on the macro
+* sampb and sampt start high, so the operating point charges the bootstrap capacitors
 vsamp  samp  0 pulse(0 {vdd} 1n 0.1n 0.1n 284.62n 785.73n)
-vsampt sampt 0 pulse(0 {vdd} 1n 0.1n 0.1n 248.9n 785.73n)
-vsampb sampb 0 pulse(0 {vdd} 286.72n 0.1n 0.1n 498.71n 785.73n)
-vsamptb samptb 0 dc 0
+vsampt sampt 0 pwl(0 {vdd} 250.0n {vdd} 250.1n 0 750.015n 0 750.115n {vdd} 1035.73n {vdd} 1035.83n 0
++ 1535.745n 0 1535.845n {vdd} 1821.46n {vdd} 1821.56n 0)
+vsampb sampb 0 pulse({vdd} 0 0 0.1n 0.1n 286.62n 785.73n)
+vsamptb samptb 0 pwl(0 0 250.0n 0 250.1n {vdd} 750.015n {vdd} 750.115n 0 1035.73n 0 1035.83n {vdd}
++ 1535.745n {vdd} 1535.845n 0 1821.46n 0 1821.56n {vdd})
 * codes per bit (p = D, n = ~D), D_j at (4 + j) T, read at the strobe instant (4 + j) T + T/2 - 0.5 ns
 * f0: 0, 1023, 512, 511, 543, 544, 512; f1, f2: six trials of the search, then the ideal code
 * (per bit: a B-source floor() of one code PWL ran ~50x slower)
@@ -81,7 +85,7 @@ vcn1 cn1 0 pwl(0.00n {vdd} 357.15n {vdd} 357.25n 0 428.58n 0 428.68n {vdd} 500.0
 vcn0 cn0 0 pwl(0.00n {vdd} 357.15n {vdd} 357.25n 0 428.58n 0 428.68n {vdd} 500.01n {vdd} 500.11n 0 642.87n 0
 + 642.97n {vdd} 1500.03n {vdd} 1500.13n 0 1571.46n 0 1571.56n {vdd} 2285.76n {vdd} 2285.86n 0 2357.19n 0
 + 2357.29n {vdd})
-xdac thp thn dacp dacn vrefp vrefn vcmt cp9 cp8 cp7 cp6 cp5 cp4 cp3 cp2 cp1 cp0
+xdac thp thn dacp dacn vrefp vrefn vcm vcmt cp9 cp8 cp7 cp6 cp5 cp4 cp3 cp2 cp1 cp0
 + cn9 cn8 cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0 samp sampb sampt samptb vdda 0 cdac
 * preamp as the top plates' load (its outputs unused here)
 vdp  vdda_p 0 {vdd}

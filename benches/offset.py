@@ -152,15 +152,16 @@ rrp   vrp0 vrefp 5
 vrn   vrn0 0 0.30
 rrn   vrn0 vrefn 5
 vct   vcmt 0 0.30
+vcm   vcm 0 0.55
 vth   th0 0 0.55
 rthp  th0 thp 100
 rthn  th0 thn 100
 vsamp  samp  0 pwl(0 0 1n 0 1.1n {{vdd}} {t3:.5e} {{vdd}} {t3 + 0.1e-9:.5e} 0)
 vsampt sampt 0 pwl(0 0 1n 0 1.1n {{vdd}} {2.5 * T:.5e} {{vdd}} {2.5 * T + 0.1e-9:.5e} 0)
 vsampb sampb 0 pwl(0 0 {t3 + 1e-9:.5e} 0 {t3 + 1.1e-9:.5e} {{vdd}})
-vsamptb samptb 0 dc 0
+vsamptb samptb 0 pwl(0 {{vdd}} 1n {{vdd}} 1.1n 0 {2.5 * T:.5e} 0 {2.5 * T + 0.1e-9:.5e} {{vdd}})
 {codes}
-xdac thp thn dacp dacn vrefp vrefn vcmt {cp}
+xdac thp thn dacp dacn vrefp vrefn vcm vcmt {cp}
 + {cn} samp sampb sampt samptb vdda 0 cdac
 vdp  vdda_p 0 {{vdd}}
 ib   ib 0 dc 10u
@@ -233,11 +234,11 @@ rrn vrn0 vrefn 5
 vsampt sampt 0 pulse(0 {{vdd}} {{F+10.5*T}} {{tr}} {{tr}} {{3*T-tr}} {{F}})
 vsamp  samp  0 pulse(0 {{vdd}} {{F+11*T+1n}} {{tr}} {{tr}} {{3*T-1n-tr}} {{F}})
 vsampb sampb 0 pulse({{vdd}} 0 {{F+11*T}} {{tr}} {{tr}} {{3*T+1n-tr}} {{F}})
-vsamptb samptb 0 dc 0
+vsamptb samptb 0 pulse({{vdd}} 0 {{F+10.5*T}} {{tr}} {{tr}} {{3*T-tr}} {{F}})
 {codes}
 xth vinp vinn thp thn vcm vcmi vbcm ib_ota phi1 phi1b phi1e phi1eb phi1d phi1db
 + phis phisb phise phiseb phi2 phi2b c1 c1b c2 c2b init initb vdda 0 th
-xdac thp thn dacp dacn vrefp vrefn vcmt {cp}
+xdac thp thn dacp dacn vrefp vrefn vcm vcmt {cp}
 + {cn} samp sampb sampt samptb vdda 0 cdac
 xpre dacn dacp pop pon ib_pre vdda 0 preamp
 .option method=gear reltol=1e-4

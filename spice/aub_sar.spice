@@ -11,7 +11,7 @@ Xbias ibias vcm ib_ota ib_pre vcmi vcmt vbcm vdda vssa bias
 Xth vinp vinn thp thn vcm vcmi vbcm ib_ota phi1 phi1b phi1e phi1eb phi1d phi1db
 + phis phisb phise phiseb phi2 phi2b c1 c1b c2 c2b init initb vdda vssa th
 * comparator: preamp inp = dacn, inn = dacp, so q = 1 keeps the trial bit
-Xdac thp thn dacp dacn vrefp vrefn vcmt cp9_a cp8_a cp7_a cp6_a cp5_a cp4_a cp3_a cp2_a cp1_a cp0_a
+Xdac thp thn dacp dacn vrefp vrefn vcm vcmt cp9_a cp8_a cp7_a cp6_a cp5_a cp4_a cp3_a cp2_a cp1_a cp0_a
 + cn9_a cn8_a cn7_a cn6_a cn5_a cn4_a cn3_a cn2_a cn1_a cn0_a samp sampb sampt samptb vdda vssa cdac
 Xpre dacn dacp pop pon ib_pre vdda vssa preamp
 Xlat pop pon strobe comp compb rdy vdda vssa latch

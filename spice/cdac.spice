@@ -4,29 +4,57 @@
 * Cu = 25 fF (4.1 x 4.1 um), each unit its own instance; MSB bits 9..5 = 16..1 Cu on the top
 * plate, LSB bits 4..0 = 16..1 Cu plus a 1 Cu dummy on lt, bridge 32/31 Cu
 * Vdac_p - Vdac_n = (D/1024 - 0.5) * (vrefp - vrefn) * 2; top plates a * (Vdac - (thp - thn)),
-* a = 32 Cu / (32 Cu + Cp_top): 0.816 full scale, 0.763 about balance at typ (cdac_tran)
-* no static current; 1.34 uA from vrefp, 0.55 uA from vdda at typ (cdac_tran, seven codes)
-.subckt cdac thp thn dacp dacn vrefp vrefn vcmt
+* a = 32 Cu / (32 Cu + Cp_top); no static current
+.subckt cdac thp thn dacp dacn vrefp vrefn vcm vcmt
 + code_p9 code_p8 code_p7 code_p6 code_p5 code_p4 code_p3 code_p2 code_p1 code_p0
 + code_n9 code_n8 code_n7 code_n6 code_n5 code_n4 code_n3 code_n2 code_n1 code_n0
 + samp sampb sampt samptb vdda vssa
-* code bit 1: bottom plate on vrefp, 0: on vrefn; samptb unused (plain NMOS top switches)
-* p side: dummy bit tied low (vrefn in conversion)
-XP thp dacp vrefp vrefn vcmt code_p9 code_p8 code_p7 code_p6 code_p5
-+ code_p4 code_p3 code_p2 code_p1 code_p0 vssa samp sampb sampt vdda vssa cdac_half
-* n side: dummy bit tied high (vrefp in conversion)
-XN thn dacn vrefp vrefn vcmt code_n9 code_n8 code_n7 code_n6 code_n5
-+ code_n4 code_n3 code_n2 code_n1 code_n0 vdda samp sampb sampt vdda vssa cdac_half
+* code bit 1: bottom plate on vrefp, 0: on vrefn
+XP thp dacp lt_p vrefp vrefn code_p9 code_p8 code_p7 code_p6 code_p5
++ code_p4 code_p3 code_p2 code_p1 code_p0 botd_p samp sampb sbn dis vdda vssa cdac_half
+XN thn dacn lt_n vrefp vrefn code_n9 code_n8 code_n7 code_n6 code_n5
++ code_n4 code_n3 code_n2 code_n1 code_n0 botd_n samp sampb sbn dis vdda vssa cdac_half
+
+* top plates to vcmt: Vgs >= 0.78 V at slow_cold, tau ~2.4 ns (estimate)
+XMT1P dacp sampt vcmt vssa sg13_lv_nmos w=2u l=0.13u ng=1
+XMT1N dacn sampt vcmt vssa sg13_lv_nmos w=2u l=0.13u ng=1
+
+* LSB top plates to vcm
+* A transmission gate, because at 0.55 V and slow_cold either device alone is near threshold
+* (tables: ron 436 kohm nmos, 310 kohm pmos, 1u). Ron 84 kohm at slow_cold (DC run). lt's level
+* drops out of the transfer, so a step of 0.48 V needs only to come within ~12 mV in 2.5 T.
+* Both stay small: the NMOS's subthreshold current at 125 C leaks from lt at +-FS, and their
+* junctions add to lt's parasitic, which scales the LSB sub-array.
+XMT2P lt_p sampt  vcm vssa sg13_lv_nmos w=1u l=0.13u ng=1
+XMT3P lt_p samptb vcm vdda sg13_lv_pmos w=3u l=0.13u ng=1
+XMT2N lt_n sampt  vcm vssa sg13_lv_nmos w=1u l=0.13u ng=1
+XMT3N lt_n samptb vcm vdda sg13_lv_pmos w=3u l=0.13u ng=1
+
+* reference enable, both sides
+XMIN sbn sampb vssa vssa sg13_lv_nmos w=2u l=0.13u ng=1
+XMIP sbn sampb vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1
+
+* bootstrap discharge, both sides: dis = not (samp or (sampt and sbn))
+* Released when sampt rises with sampb low, half a cycle before samp, so the bootstrap charges
+* unopposed. Applied again as soon as samp falls, so the sampling switches open before sampb
+* closes the reference switches. High in reset (sampb high).
+XMDS1 dis  samp  vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDS2 dis  sampt dsn  vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDS3 dsn  sbn   vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMDS4 dsp  samp  vdda vdda sg13_lv_pmos w=2u   l=0.13u ng=1
+XMDS5 dis  sampt dsp  vdda sg13_lv_pmos w=2u   l=0.13u ng=1
+XMDS6 dis  sbn   dsp  vdda sg13_lv_pmos w=2u   l=0.13u ng=1
+
+* dummy units in conversion: p side on vrefn, n side on vrefp
+* The p side's switch takes sampb itself, so it closes ~1 ns before the other NMOS. That only
+* moves lt ahead towards its final level, by 1/33 of the step.
+XMDP botd_p sampb vrefn vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMDN botd_n sbn   vrefp vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
 .ends cdac
 
-* One side of the DAC: array, bridge, top-plate switches, bottom-plate switches, bootstrap.
-.subckt cdac_half vin top vrefp vrefn vcmt b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 bd
-+ samp sampb sampt vdda vssa
-* Local inverters: sn = not samp (bootstrap), sbn = not sampb (reference enables).
-XMI1N sn samp vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMI1P sn samp vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1
-XMI2N sbn sampb vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
-XMI2P sbn sampb vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
+* One side of the DAC: array, bridge, bottom-plate switches, bootstrap.
+.subckt cdac_half vin top lt vrefp vrefn b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 botd
++ samp sampb sbn dis vdda vssa
 * MSB sub-array on the top plate.
 XC9 top bot9 cdac_c16
 XC8 top bot8 cdac_c8
@@ -51,10 +79,6 @@ Cpar_top top vssa 25f
 Cpar_bridge lt vssa 5f
 * MSB bottom plate to substrate, ~10 % of C (driven node: costs switching charge only)
 Cpar_bot bot9 vssa 40f
-* top-plate switches: plain NMOS at vcmt, Vgs >= 0.78 V at slow_cold; tau ~2.4 ns at
-* slow_cold (estimate); opened half a cycle before samp: injection common mode
-XMT1 top sampt vcmt vssa sg13_lv_nmos w=2u l=0.13u ng=1
-XMT2 lt  sampt vcmt vssa sg13_lv_nmos w=1u l=0.13u ng=1
 * bottom-plate switches: ws scaled with C, one tau (2 ns at slow_cold, estimate);
 * wp/wn: MSB 4 um / 2 um -> tau ~1.5 ns at slow_cold against 35.7 ns a bit
 XS9 bot9 vin g vrefp vrefn b9 sampb sbn vdda vssa cdac_sw ws=1u   wp=4u   wn=2u
@@ -67,10 +91,10 @@ XS3 bot3 vin g vrefp vrefn b3 sampb sbn vdda vssa cdac_sw ws=0.5u wp=2u   wn=1u
 XS2 bot2 vin g vrefp vrefn b2 sampb sbn vdda vssa cdac_sw ws=0.3u wp=1u   wn=0.5u
 XS1 bot1 vin g vrefp vrefn b1 sampb sbn vdda vssa cdac_sw ws=0.3u wp=0.5u wn=0.3u
 XS0 bot0 vin g vrefp vrefn b0 sampb sbn vdda vssa cdac_sw ws=0.3u wp=0.3u wn=0.3u
-XSD botd vin g vrefp vrefn bd sampb sbn vdda vssa cdac_sw ws=0.3u wp=0.3u wn=0.3u
+* dummy: sampling switch here, its fixed reference switch in cdac
+XMSD botd g vin vssa sg13_lv_nmos w=0.3u l=0.13u ng=1
 * bootstrap of this side's sampling switches: g = vin + ~0.9 vdda (Cboot 150 fF against ~15 fF on g)
 * XMBON's gate from cbm (XMBP1, XMBP2), to vdda while samp is low (XMBU): Vgs = vdda, not vin + vdda
-* worst two-terminal voltage vdda + 0.03 .. 0.08 V, a spike at samp's rise (cdac_tran boot_stress_v)
 XCBT cbp cbm cap_cmim w=10u l=10u
 XMBC  cbp g    vdda cbp  sg13_lv_pmos w=1u l=0.13u ng=1
 XMBON g   gp   cbp  cbp  sg13_lv_pmos w=1u l=0.13u ng=1
@@ -78,9 +102,9 @@ XMBU  gp  samp vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMBP1 gp  samp cbm  vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMBP2 gp  g    cbm  vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMBI  cbm g    vin  vssa sg13_lv_nmos w=1u l=0.13u ng=1
-XMBM  cbm sn   vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
+XMBM  cbm dis  vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1
 XMBK  g   vdda gk   vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMBG  gk  sn   vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMBG  gk  dis  vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1
 * gate routing of the sampling switches (estimate, until drawn)
 Cpar_g g vssa 10f
 .ends cdac_half
