@@ -35,8 +35,7 @@ def pwl(levels, vdd="{vdd}"):
     for t, v in levels[1:]:
         if v != points[-1][1]:
             points += [(t, points[-1][1]), (t + EDGE, v)]
-    text = " ".join(f"{t * 1e9:.2f}n {vdd if v else 0}" for t, v in points)
-    return text
+    return " ".join(f"{t * 1e9:.2f}n {vdd if v else 0}" for t, v in points)
 
 
 def wrap(head, text, width=96):
@@ -197,9 +196,9 @@ let top_max_v = max(max(dacp_max_v, dacn_max_v), max(lt_p_max_v, lt_n_max_v))
 let headroom_v = vdd_v - top_max_v
 
 * --- leakage: top-plate difference at the last trial against the twin's ---
-* At +-FS the last trial puts every bottom plate back within 0.5 mV of its sampled level, so the
-* switch capacitance that the twin lacks drops out and the difference is the leaked charge. At
-* mid-scale it does not: twin_mid_lsb is that capacitance's effect on the LSB sub-array.
+* At +-FS the last trial leaves every bottom plate but one unit's within 0.5 mV of its sampled
+* level, so the switch capacitance that the twin lacks drops out and the difference is the leaked
+* charge. At mid-scale it does not: twin_mid_lsb is that capacitance's effect on the LSB sub-array.
 * the twin's move per LSB about balance, from its mid-scale frame (codes 512 and 513)
 meas tran tw0p find v(dacpt) at={t_mid0:.3f}n
 meas tran tw0n find v(dacnt) at={t_mid0:.3f}n
