@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * phasegen.sp: edge order, non-overlap gaps and supply current of the phase generator
 * ----------------------------------------------------------------------------
-* ideal clock and frame enables (0.3 ns after their edge, 0.1 ns edges), 0.5 pF on every output;
-* one reset frame, two frames, a cycle of a third; times at vdd/2, frame 2 measured
+* ideal clock and frame enables (0.3 ns after their edge, 0.1 ns edges), each output loaded
+* as in the macro; one reset frame, two frames, a cycle of a third; times at vdd/2, frame 2 measured
 .include ../spice/phasegen.spice
 
 .param T=71.428n td=0.3n tr=0.1n
@@ -28,35 +28,61 @@ xpg clk rst track settle hold comp_en top_en
 + phi1 phi1b phi1e phi1eb phi1d phi1db phis phisb phise phiseb phi2 phi2b
 + c1 c1b c2 c2b samp sampb sampt samptb strobe strobeb init initb vdda vssa phasegen
 
-cl1 phi1 0 0.5p
-cl2 phi1b 0 0.5p
-cl3 phi1e 0 0.5p
-cl4 phi1eb 0 0.5p
-cl5 phi1d 0 0.5p
-cl6 phi1db 0 0.5p
-cl7 phis 0 0.5p
-cl8 phisb 0 0.5p
-cl9 phise 0 0.5p
-cl10 phiseb 0 0.5p
-cl11 phi2 0 0.5p
-cl12 phi2b 0 0.5p
-cl13 c1 0 0.5p
-cl14 c1b 0 0.5p
-cl15 c2 0 0.5p
-cl16 c2b 0 0.5p
-cl17 samp 0 0.5p
-cl18 sampb 0 0.5p
-cl19 sampt 0 0.5p
-cl20 samptb 0 0.5p
-cl21 strobe 0 0.5p
-cl22 strobeb 0 0.5p
-cl23 init 0 0.5p
-cl24 initb 0 0.5p
+* --- loads: gates each phase drives in the macro, and the wire inside the drawn core ---
+* gate widths summed over th_core (th_net, cmfb), both DAC halves (sampb: both bootstraps'
+* discharge devices too) and the latch; core wire from th_core's extraction, every coupling
+* summed; phasegen's own Cpar holds the route outside the core
+xgn_phi1    phi1   vssa pg_nload w=4u
+xgn_phi1e   phi1e  vssa pg_nload w=16u
+xgn_phi1d   phi1d  vssa pg_nload w=2u
+xgp_phi1d   phi1d  vdda pg_pload w=1u
+xgn_phi1db  phi1db vssa pg_nload w=4u
+xgn_phise   phise  vssa pg_nload w=14u
+xgp_phise   phise  vdda pg_pload w=1u
+xgn_phiseb  phiseb vssa pg_nload w=4u
+xgn_phi2    phi2   vssa pg_nload w=28u
+xgp_phi2    phi2   vdda pg_pload w=2u
+xgn_phi2b   phi2b  vssa pg_nload w=8u
+xgn_c1      c1     vssa pg_nload w=8u
+xgp_c1b     c1b    vdda pg_pload w=16u
+xgn_c2      c2     vssa pg_nload w=8u
+xgp_c2b     c2b    vdda pg_pload w=16u
+xgn_samp    samp   vssa pg_nload w=1u
+xgp_samp    samp   vdda pg_pload w=1u
+xgn_sampb   sampb  vssa pg_nload w=17u
+xgp_sampb   sampb  vdda pg_pload w=15u
+xgn_sampt   sampt  vssa pg_nload w=6u
+xgn_strobe  strobe vssa pg_nload w=1u
+xgp_strobe  strobe vdda pg_pload w=2u
+xgn_init    init   vssa pg_nload w=30u
+xgp_initb   initb  vdda pg_pload w=44u
+cw_phi1     phi1   0 30f
+cw_phi1e    phi1e  0 40f
+cw_phi1d    phi1d  0 114f
+cw_phi1db   phi1db 0 59f
+cw_phise    phise  0 137f
+cw_phiseb   phiseb 0 66f
+cw_phi2     phi2   0 149f
+cw_phi2b    phi2b  0 117f
+cw_c1       c1     0 22f
+cw_c1b      c1b    0 19f
+cw_c2       c2     0 18f
+cw_c2b      c2b    0 15f
+cw_init     init   0 39f
+cw_initb    initb  0 25f
+
+* gate loads, channel on the rail
+.subckt pg_nload a vss w=1u
+xmn vss a vss vss sg13_lv_nmos w={w} l=0.13u ng=1
+.ends pg_nload
+.subckt pg_pload a vdd w=1u
+xmp vdd a vdd vdd sg13_lv_pmos w={w} l=0.13u ng=1
+.ends pg_pload
 
 .option method=gear reltol=1e-4
 .tran 50p {f3+1.5*T}
-.save v(clk) v(phi1) v(phi1e) v(phi1d) v(phis) v(phise) v(phi2) v(c1) v(c2) v(samp) v(sampb)
-+ v(sampt) v(strobe) v(init) v(phi2b) i(vdd)
+.save v(clk) v(phi1) v(phi1e) v(phi1d) v(phi1db) v(phis) v(phise) v(phiseb) v(phi2) v(phi2b) v(c1) v(c1b)
++ v(c2) v(c2b) v(samp) v(sampb) v(sampt) v(strobe) v(init) v(initb) i(vdd)
 
 * --- start of cycle 10 of frame 2: the sampling instant ---
 .meas tran clk_to_phi1e trig v(clk) val={vdd/2} rise=1 td={f2+10*T-1n} targ v(phi1e) val={vdd/2} fall=1 td={f2+10*T-1n}
@@ -80,7 +106,14 @@ cl24 initb 0 0.5p
 .meas tran c2_peak_settle_v max v(c2) from={f2+10*T+3n} to={f2+11*T}
 .meas tran c_peak_hold_v max v(c1) from={f2+11*T} to={f3}
 .meas tran c_peak_reset_v max v(c1) from=20n to={t0}
-* --- output edge into 0.5 pF (phi1e, 10 to 90 %) ---
+* --- bootstrap phases: the discharge phase falls before the charge phase rises, and rises after it falls ---
+.meas tran b_1db_1d trig v(phi1db) val={vdd/2} fall=1 td={f3-1n} targ v(phi1d) val={vdd/2} rise=1 td={f3-1n}
+.meas tran b_1d_1db trig v(phi1d) val={vdd/2} fall=1 td={f2+10*T-1n} targ v(phi1db) val={vdd/2} rise=1 td={f2+10*T-1n}
+.meas tran b_seb_se trig v(phiseb) val={vdd/2} fall=1 td={f3-1n} targ v(phise) val={vdd/2} rise=1 td={f3-1n}
+.meas tran b_se_seb trig v(phise) val={vdd/2} fall=1 td={f2+11*T-1n} targ v(phiseb) val={vdd/2} rise=1 td={f2+11*T-1n}
+.meas tran b_2b_2 trig v(phi2b) val={vdd/2} fall=1 td={f2+11*T-1n} targ v(phi2) val={vdd/2} rise=1 td={f2+11*T-1n}
+.meas tran b_2_2b trig v(phi2) val={vdd/2} fall=1 td={f3-1n} targ v(phi2b) val={vdd/2} rise=1 td={f3-1n}
+* --- output edge into its load (phi1e, 10 to 90 %) ---
 .meas tran phi1e_fall trig v(phi1e) val={0.9*vdd} fall=1 td={f2+10*T-1n} targ v(phi1e) val={0.1*vdd} fall=1 td={f2+10*T-1n}
 * --- supply current over frames 1 and 2 ---
 .meas tran idd avg i(vdd) from={t0} to={f3}
@@ -96,6 +129,7 @@ cl24 initb 0 0.5p
 .meas tran gap_c1_c2_ns param='min(g_c1_c2, g_c2_c1)*1e9'
 .meas tran gap_samp_sampb_ns param='min(g_sb_sa, g_sa_sb)*1e9'
 .meas tran gap_sampt_samp_ns param='g_st_sa*1e9'
+.meas tran gap_boot_ns param='min(min(min(b_1db_1d, b_1d_1db), min(b_seb_se, b_se_seb)), min(b_2b_2, b_2_2b))*1e9'
 .meas tran phi1e_fall_ns param='phi1e_fall*1e9'
 .meas tran supply_ua param='-idd*1e6'
 .end
