@@ -27,17 +27,21 @@ xite  top_en  samptb vdda vssa pg_inv wn=0.5u wp=1.2u
 xdp2  phi2b p2ok vdda vssa pg_dly
 * phi1e = track and p2ok; phi1eb is the gate's own output (no load outside)
 xg1e  tr p2ok phi1eb vdda vssa pg_nand2
+* load 16 um of gate, 60 fF of wire
 xo1e  phi1eb phi1e vdda vssa pg_inv wn=2u wp=4.5u
 * phi1d = p2ok and phi1e (delayed >= 0.5 ns): falls only through phi1e, so after it
 xd1e  phi1e p1eok vdda vssa pg_dlys
 xg1d  p2ok p1eok g1dn vdda vssa pg_nand2
+* loads: phi1d 3 um, 134 fF; phi1db 4 um, 79 fF
 xo1d  g1dn phi1d phi1db vdda vssa pg_boot wn=3u wp=7u wnb=2u wpb=4.5u
 * phi1 = a buffer of phi1d: falls no earlier than phi1d; phi1b senses phi1 itself
 xb1   phi1d g1n vdda vssa pg_inv wn=0.5u wp=1.2u
+* load 4 um, 50 fF
 xo1   g1n phi1 vdda vssa pg_inv wn=1u wp=2.5u
 xs1   phi1 phi1b vdda vssa pg_inv wn=0.3u wp=0.7u
 * phise = not hold and not rst and p2ok: falls first at the start of cycle 11
 xgse  hon rsn p2ok gsen vdda vssa pg_nand3
+* loads: phise 15 um, 157 fF; phiseb 4 um, 86 fF
 xose  gsen phise phiseb vdda vssa pg_boot wn=4u wp=9u wnb=2u wpb=4.5u
 
 * --- phis = not track and phi1 off (delayed) and phise (short delay) ---
@@ -54,6 +58,7 @@ xd2   p2r p2ready vdda vssa pg_dly
 * p2qn = hold or rst
 xor2  hon rsn p2qn vdda vssa pg_nand2
 xg2   p2qn p2ready g2n vdda vssa pg_nand2
+* loads: phi2 30 um, 169 fF; phi2b 8 um, 137 fF
 xo2   g2n phi2 phi2b vdda vssa pg_boot wn=5u wp=11u wnb=3u wpb=7u
 
 * --- CMFB refresh clocks: c1 = track, clk high; c2 = track, clk low; non-overlapping ---
@@ -62,6 +67,7 @@ xo2   g2n phi2 phi2b vdda vssa pg_boot wn=5u wp=11u wnb=3u wpb=7u
 xdc2  c2b c2ok vdda vssa pg_dly
 xdc1  c1b c1ok vdda vssa pg_dly
 xgc1  tr ck c2ok gc1n vdda vssa pg_nand3
+* loads: c1, c2 8 um, 40 fF; c1b, c2b 16 um, 37 fF
 xoc1  gc1n c1 c1b vdda vssa pg_pair wn=1u wp=2.5u wnb=1.2u wpb=3u
 xgc2  tr ckn c1ok gc2n vdda vssa pg_nand3
 xoc2  gc2n c2 c2b vdda vssa pg_pair wn=1u wp=2.5u wnb=1.2u wpb=3u
@@ -72,6 +78,7 @@ xsi2  sampb sampbn vdda vssa pg_inv wn=0.3u wp=0.7u
 xdsa  sampn sampoff vdda vssa pg_dly
 xdsb  sampbn sampboff vdda vssa pg_dly
 xgsa  ho sampboff gsan vdda vssa pg_nand2
+* loads: samp 2 um, 40 fF; sampb 32 um, 60 fF; sampt 6 um, 40 fF
 xosa  gsan samp vdda vssa pg_inv wn=1u wp=2.5u
 xgsb  hon sampoff gsbn vdda vssa pg_nand2
 xosb  gsbn sampb vdda vssa pg_inv wn=2u wp=4.5u
@@ -79,13 +86,17 @@ xost  samptb sampt vdda vssa pg_inv wn=1u wp=2.5u
 
 * --- comparator strobe: comp_en and clk low; strobeb is the gate's own output ---
 xgst  ce ckn strobeb vdda vssa pg_nand2
-xost2 strobeb strobe vdda vssa pg_inv wn=0.5u wp=1.2u
+* load 3 um, 10 fF
+xostr strobeb strobe vdda vssa pg_inv wn=0.5u wp=1.2u
 
 * --- init: initb one small inverter later (transmission gates only) ---
+* loads: init 30 um, 59 fF; initb 44 um, 45 fF
 xoin  rsn init vdda vssa pg_inv wn=2u wp=4.5u
 xoib  rs initb vdda vssa pg_inv wn=2u wp=4.5u
 
 * --- wire from here to the blocks (estimates, 0.2 fF/um, until drawn) ---
+* the loads above: gate width summed over the macro's devices, wire inside the drawn core from
+* its extraction plus these routes
 * core phases: 100 um to th_core's pins; the wire inside the core is in its extraction
 Cpar_phi1   phi1   vssa 20f
 Cpar_phi1e  phi1e  vssa 20f
