@@ -46,7 +46,7 @@ vone one 0 pwl(0 0 10n {vdd})
 xbias ibias vcm ib_ota ib_pre vcmi vcmt vbcm vdda vssa bias
 xth vinp vinn thp thn vcm vcmi vbcm ib_ota phi1 phi1b phi1e phi1eb phi1d phi1db
 + phis phisb phise phiseb phi2 phi2b c1 c1b c2 c2b init initb vdda vssa th
-xdac thp thn dacp dacn vrefp vrefn vcmt one one one one one one one one one one
+xdac thp thn dacp dacn vrefp vrefn vcm vcmt one one one one one one one one one one
 + vssa vssa vssa vssa vssa vssa vssa vssa vssa vssa samp sampb sampt samptb vdda vssa cdac
 xpg clk rst track settle hold comp_en top_en
 + phi1 phi1b phi1e phi1eb phi1d phi1db phis phisb phise phiseb phi2 phi2b
