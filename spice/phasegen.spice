@@ -20,8 +20,8 @@ xiho  hold    hon vdda vssa pg_inv wn=0.5u wp=1.2u
 xiho2 hon     ho  vdda vssa pg_inv wn=0.5u wp=1.2u
 xice  comp_en cen vdda vssa pg_inv wn=0.3u wp=0.7u
 xice2 cen     ce  vdda vssa pg_inv wn=0.3u wp=0.7u
-* samptb is this node: nothing outside loads it
-xite  top_en  samptb vdda vssa pg_inv wn=0.5u wp=1.2u
+* samptb: load 6 um (the LSB top plates' PMOS reset switches), 40 fF, and xost
+xite  top_en  samptb vdda vssa pg_inv wn=1u wp=2.5u
 
 * --- track group: waits for phi2b, delayed ---
 xdp2  phi2b p2ok vdda vssa pg_dly
@@ -78,7 +78,7 @@ xsi2  sampb sampbn vdda vssa pg_inv wn=0.3u wp=0.7u
 xdsa  sampn sampoff vdda vssa pg_dly
 xdsb  sampbn sampboff vdda vssa pg_dly
 xgsa  ho sampboff gsan vdda vssa pg_nand2
-* loads: samp 2 um, 40 fF; sampb 32 um, 60 fF; sampt 6 um, 40 fF
+* loads: samp 4.5 um, 40 fF; sampb 26 um, 60 fF; sampt 8.5 um, 40 fF
 xosa  gsan samp vdda vssa pg_inv wn=1u wp=2.5u
 xgsb  hon sampoff gsbn vdda vssa pg_nand2
 xosb  gsbn sampb vdda vssa pg_inv wn=2u wp=4.5u
@@ -116,6 +116,7 @@ Cpar_initb  initb  vssa 20f
 Cpar_samp   samp   vssa 40f
 Cpar_sampb  sampb  vssa 60f
 Cpar_sampt  sampt  vssa 40f
+Cpar_samptb samptb vssa 40f
 * 50 um to the latch
 Cpar_strobe strobe vssa 10f
 .ends phasegen

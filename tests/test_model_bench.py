@@ -87,7 +87,7 @@ def test_decks_select_their_solver():
     # .noise returns nothing under KLU on this ngspice: the noise decks take the sparse solver
     assert ".option sparse" in comp and "klu" not in comp
     pg = model_bench.phasegen_deck("H", "N")
-    assert "klu" in pg and pg.count(" 0.5p") == 24
+    assert "klu" in pg and pg.count("benches/phasegen_loads.inc") == 1
 
 
 def test_agreement_deck_inlines_and_shortens(tmp_path):

@@ -471,10 +471,8 @@ echo "onoise_total = $&onoise_total"
 """
 
 
-# every phasegen output carries 0.5 pF, as in the phasegen bench
-PG_LOADS = "\n".join(f"cl_{n} {n} 0 0.5p" for n in (
-    "phi1 phi1b phi1e phi1eb phi1d phi1db phis phisb phise phiseb phi2 phi2b "
-    "c1 c1b c2 c2b samp sampb sampt samptb strobe strobeb init initb").split())
+# every phasegen output loaded as in the macro, as in the phasegen bench
+PG_LOADS = ROOT / "benches/phasegen_loads.inc"
 
 
 def phasegen_deck(header, netlist):
@@ -495,7 +493,7 @@ bhld hold 0 v = max(0, v(vdda) - v(track) - v(settle))
 xpg clk rst track settle hold comp_en top_en
 + phi1 phi1b phi1e phi1eb phi1d phi1db phis phisb phise phiseb phi2 phi2b
 + c1 c1b c2 c2b samp sampb sampt samptb strobe strobeb init initb vdda vssa phasegen
-{PG_LOADS}
+.include {PG_LOADS}
 .save v(clk) v(phi1e) v(track) v(vdda)
 .tran 50p {{4*T}}
 .control
