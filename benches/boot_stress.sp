@@ -67,13 +67,13 @@ xmsp strobeb_l strobe vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1
 + v(xth.xcore.xnet_xsfon_ct) v(xth.xcore.xnet_xsfon_cb) v(xth.xcore.xnet_xsfon_g) v(xth.xcore.xnet_xsfon_pg) v(xth.xcore.xnet_xsfon_gm)
 + v(xth.xcore.xnet_xsfip_ct) v(xth.xcore.xnet_xsfip_cb) v(xth.xcore.xnet_xsfip_g) v(xth.xcore.xnet_xsfip_pg) v(xth.xcore.xnet_xsfip_gm)
 + v(xth.xcore.xnet_xsfin_ct) v(xth.xcore.xnet_xsfin_cb) v(xth.xcore.xnet_xsfin_g) v(xth.xcore.xnet_xsfin_pg) v(xth.xcore.xnet_xsfin_gm)
-* the DAC's; sn while its bootstrap still has a local inverter of samp
-.save v(xdac.xp.cbp) v(xdac.xp.cbm) v(xdac.xp.g) v(xdac.xp.gp) v(xdac.xp.gk) v(xdac.xp.sn)
+* the DAC's bootstraps, their discharge net dis and the dummy units' bottom plates
+.save v(xdac.xp.cbp) v(xdac.xp.cbm) v(xdac.xp.g) v(xdac.xp.gp) v(xdac.xp.gk) v(xdac.dis)
 + v(xdac.xp.bot9) v(xdac.xp.bot8) v(xdac.xp.bot7) v(xdac.xp.bot6) v(xdac.xp.bot5) v(xdac.xp.bot4)
-+ v(xdac.xp.bot3) v(xdac.xp.bot2) v(xdac.xp.bot1) v(xdac.xp.bot0) v(xdac.xp.botd)
-+ v(xdac.xn.cbp) v(xdac.xn.cbm) v(xdac.xn.g) v(xdac.xn.gp) v(xdac.xn.gk) v(xdac.xn.sn)
++ v(xdac.xp.bot3) v(xdac.xp.bot2) v(xdac.xp.bot1) v(xdac.xp.bot0)
++ v(xdac.xn.cbp) v(xdac.xn.cbm) v(xdac.xn.g) v(xdac.xn.gp) v(xdac.xn.gk) v(xdac.botd_p) v(xdac.botd_n)
 + v(xdac.xn.bot9) v(xdac.xn.bot8) v(xdac.xn.bot7) v(xdac.xn.bot6) v(xdac.xn.bot5) v(xdac.xn.bot4)
-+ v(xdac.xn.bot3) v(xdac.xn.bot2) v(xdac.xn.bot1) v(xdac.xn.bot0) v(xdac.xn.botd)
++ v(xdac.xn.bot3) v(xdac.xn.bot2) v(xdac.xn.bot1) v(xdac.xn.bot0)
 
 * rshunt: the top plates and held nodes have off switches only as DC paths (as the macro's fixture)
 .option rshunt=1e12
