@@ -188,3 +188,84 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
      - valid stays low until the first sample taken after reset is converted.
      - The controller's Icarus self-check; ``startup`` at +0.40 V.
      - Icarus self-check 45021 passed, 0 failed; startup's first valid code within 2 LSB of +0.40 V at every corner (CI run of 2026-12-24 07:40).
+
+Third round
+-----------
+
+The third round read the landed design (*aub_predictive_sar: design review of the
+architecture*, "Third round": DR-16 to DR-27). Its findings on the comparator's noise, the
+model, the layout and the datasheet (DR-17, DR-19, DR-20, DR-22, DR-24) are open and listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 24 20 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Result
+   * - DR-16
+     - The LSB sub-array's top plate lt, reset to vcmt, dips to -0.18 V at +0.45 V input, so
+       its NMOS reset switch leaks at fast_hot (dc_levels 3 LSB).
+     - high
+     - lt is reset to vcm through a transmission gate (NMOS 1u, PMOS 3u on samptb), so it
+       swings vcm +- 0.48 V inside the rails; the reset level drops out of the transfer.
+     - ``dac_rails`` at every corner (rows dac_top_min, dac_leak: frames at +-FS and mid-scale
+       with the controller's trial codes, the preamplifier as load, a twin DAC with ideal reset
+       switches); ``dc_levels`` at every corner.
+     - RESULT_DR16
+   * - DR-18
+     - Bootstrap phases fight (phib one inverter after phi), and every phase driver is sized
+       for 0.5 pF.
+     - medium
+     - Each bootstrap's discharge phase is a non-overlapping complement released before its
+       charge phase (``pg_boot`` in phasegen, by logic); the DAC's discharge is a small gate
+       released with sampt; each driver sized to its gate load and wire estimate (live
+       capacitors); idle stages removed.
+     - ``boot_stress`` at every corner (the ten bootstraps' devices on th_core's extraction,
+       phases from phasegen; rows boot_stress and boot_stress_channel); ``phasegen`` rows
+       with the macro's loads, and pg_boot_release.
+     - RESULT_DR18
+   * - DR-21
+     - CI at 6589 s of 7200; about 170 of 991 MOSFETs with no job.
+     - high
+     - Project whole-macro rows outside the binding locked rows move to recorded long runs;
+       phasegen's idle stages and the DAC dummy's logic removed (MOSFETs of each block:
+       ``make mosfets``).
+     - CI log; *Long runs*.
+     - RESULT_DR21
+   * - DR-23
+     - The logic bench judges codes within 5 LSB of ideal and skips test decisions near the
+       transition.
+     - medium
+     - Codes against a noise-free copy of the same model blocks within 1 LSB; every test
+       decision against the sign of the model comparator's input.
+     - ``logic`` (row logic_bench); trial faults in scratch copies.
+     - Failures 0 on the controller (342488 checks); test_code + 1 in test mode gave 1165
+       failures, err suppressed in test mode 60, the planted data_lsb_trial fault 14585
+       (logic bench runs of 2026-12-25); 491 of 2140 codes were one LSB off the noise-free
+       copy, none more.
+   * - DR-25
+     - Sampling on the MSB sub-array alone costs a gain of 31/32.
+     - high
+     - Not taken: lt is reset to vcm instead (DR-16), so the gain, the bridge and the
+       reference charge are unchanged.
+     - ``dac_rails``; ``dc_levels`` and ``sine`` at every corner.
+     - RESULT_DR25
+   * - DR-26
+     - The 60-minute budget did not follow from the measured T_f.
+     - medium
+     - xtrtol 14; one quiet frame in the ripple decks; sine's tail trimmed; the trapezoidal
+       method compared on sine at fast_hot (same codes, 23 % faster) but not adopted without
+       whole runs at every corner.
+     - CI log (frames and T_f of each run).
+     - RESULT_DR26
+   * - DR-27
+     - ripple_4m7, a locked stretch row, left CI.
+     - low
+     - It stays a recorded long run at every corner while CI has no room for it (listed).
+     - ``make long BENCH=ripple_4m7`` at every corner; *Long runs*.
+     - RESULT_DR27

@@ -579,3 +579,28 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   fast_hot stopped at 3.97 to 5.75 us. Fix: xtrtol 14, which loosens XSPICE's truncation
   tolerance only as far as the held output allows; the sine deck at fast_hot then ran to its end
   with the codes of the earlier runs (signoff sim build/runs/sine_fh_gear, 2026-12-25).
+- **A plain NMOS could not reset the LSB top plates to vcm at slow_cold.** A 1u NMOS at 0.55 V
+  is 436 kohm there (tables), and a transient from 1.03 V was still 424 mV high after 240 ns,
+  so lt would have drifted from frame to frame: the body effect takes most of the overdrive
+  that the plan counted on. Fix: a transmission gate, the NMOS with a 3u PMOS on samptb
+  (84 kohm at slow_cold, DC run).
+- **sampb as the DAC bootstrap's discharge phase kept the sampling switches on into the
+  reference phase.** After samp fell, the gate stayed at vin + vdda until sampb rose, so the
+  reference switches closed while the sampling switches still conducted (thp moved 26 mV at
+  typ). Fix: a small gate, dis = not (samp or (sampt and not sampb)), releases the discharge
+  when sampt rises, half a cycle before samp, and applies it as soon as samp falls.
+- **DAC decks that start with sampb low sampled their first frame with the bootstrap
+  uncharged.** Once the discharge no longer follows "not samp", the bootstrap charges only in a
+  conversion phase. Fix: cdac_tran starts with sampb and sampt high; dac_rails starts with one
+  cycle of conversion phases (in the macro, reset holds sampb high).
+- **The bootstrap's top plate overshoots once its discharge phase is released first.** With
+  phib already low, cb floats when phi rises, and XMpg1 dumps pg's charge onto it: ct and cb
+  rise by 0.1 to 0.17 V, so XMch and XMsw see ct - g up to 1.48 V at fast_hot (boot_stress runs).
+  It stays below the kit's limit; discharging pg towards vssa instead of cb would remove it, a
+  change inside the drawn core left for its redraw.
+- **Gate-to-bulk of the bootstrapped switches exceeds 1.65 V.** Their gate rides at the input
+  plus the boost while their bulk sits on vssa, so g - b reaches 1.71 to 1.87 V (boot_stress,
+  every corner), and XMgc's drain-to-bulk the same. With the channel formed, the oxide sees the
+  gate against the channel, which the gate-source and gate-drain pairs bound (1.58 V at worst);
+  the all-pairs figure stays listed until the switches' bulks follow their sources or the boost
+  is lowered.
