@@ -216,7 +216,7 @@ model, the layout and the datasheet (DR-17, DR-19, DR-20, DR-22, DR-24) are open
      - ``dac_rails`` at every corner (rows dac_top_min, dac_leak: frames at +-FS and mid-scale
        with the controller's trial codes, the preamplifier as load, a twin DAC with ideal reset
        switches); ``dc_levels`` at every corner.
-     - RESULT_DR16
+     - Met at every corner (local CI run of 30fe53c, 2026-12-25 09:30): the top plates' lowest level 0.041 to 0.044 V, the leakage error 0.004 to 0.059 LSB (fast_hot); dc_levels 1 LSB at every corner (3 LSB at fast_hot before).
    * - DR-18
      - Bootstrap phases fight (phib one inverter after phi), and every phase driver is sized
        for 0.5 pF.
@@ -228,7 +228,7 @@ model, the layout and the datasheet (DR-17, DR-19, DR-20, DR-22, DR-24) are open
      - ``boot_stress`` at every corner (the ten bootstraps' devices on th_core's extraction,
        phases from phasegen; rows boot_stress and boot_stress_channel); ``phasegen`` rows
        with the macro's loads, and pg_boot_release.
-     - RESULT_DR18
+     - Met on the channel (local CI run of 30fe53c): gate-source, gate-drain and drain-source at most 1.37 to 1.58 V (fast_hot); every phasegen row met at every corner and at the four crossings, the discharge phase leading by 0.31 to 0.60 ns. Not met: with the bulk pairs 1.71 to 1.87 V, the gate of a bootstrapped NMOS against its vssa bulk (listed, boot_stress).
    * - DR-21
      - CI at 6589 s of 7200; about 170 of 991 MOSFETs with no job.
      - high
@@ -236,7 +236,7 @@ model, the layout and the datasheet (DR-17, DR-19, DR-20, DR-22, DR-24) are open
        phasegen's idle stages and the DAC dummy's logic removed (MOSFETs of each block:
        ``make mosfets``).
      - CI log; *Long runs*.
-     - RESULT_DR21
+     - MOSFETs 991 to 905 on the extracted core (phasegen 308 to 238, cdac 272 to 256; ``make mosfets``); CI 4295 s on 8 cores (local CI run of 30fe53c), 171.2 frames of the whole macro.
    * - DR-23
      - The logic bench judges codes within 5 LSB of ideal and skips test decisions near the
        transition.
@@ -254,7 +254,7 @@ model, the layout and the datasheet (DR-17, DR-19, DR-20, DR-22, DR-24) are open
      - Not taken: lt is reset to vcm instead (DR-16), so the gain, the bridge and the
        reference charge are unchanged.
      - ``dac_rails``; ``dc_levels`` and ``sine`` at every corner.
-     - RESULT_DR25
+     - Met: dc_levels 1 LSB and sine 2 LSB at every corner (local CI run of 30fe53c).
    * - DR-26
      - The 60-minute budget did not follow from the measured T_f.
      - medium
@@ -262,10 +262,10 @@ model, the layout and the datasheet (DR-17, DR-19, DR-20, DR-22, DR-24) are open
        method compared on sine at fast_hot (same codes, 23 % faster) but not adopted without
        whole runs at every corner.
      - CI log (frames and T_f of each run).
-     - RESULT_DR26
+     - CI 4295 s (72 min) on 8 cores, within the 80-minute budget; T_f 1.61 to 2.32 min a frame with gear (power 7.85); the 60-minute aim with the trapezoidal method and the specification's 30 minutes are not met (listed ``trap_method``, ``ci_time_budget``).
    * - DR-27
      - ripple_4m7, a locked stretch row, left CI.
      - low
      - It stays a recorded long run at every corner while CI has no room for it (listed).
      - ``make long BENCH=ripple_4m7`` at every corner; *Long runs*.
-     - RESULT_DR27
+     - See *Long runs* (listed ``ripple_4m7_run``).

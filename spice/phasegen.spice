@@ -72,7 +72,7 @@ xoc1  gc1n c1 c1b vdda vssa pg_pair wn=1u wp=2.5u wnb=1.2u wpb=3u
 xgc2  tr ckn c1ok gc2n vdda vssa pg_nand3
 xoc2  gc2n c2 c2b vdda vssa pg_pair wn=1u wp=2.5u wnb=1.2u wpb=3u
 
-* --- DAC: samp = hold, sampb = not hold, non-overlapping (sampb discharges the bootstrap) ---
+* --- DAC: samp = hold, sampb = not hold, non-overlapping ---
 xsi1  samp sampn vdda vssa pg_inv wn=0.3u wp=0.7u
 xsi2  sampb sampbn vdda vssa pg_inv wn=0.3u wp=0.7u
 xdsa  sampn sampoff vdda vssa pg_dly
