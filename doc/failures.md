@@ -579,6 +579,11 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   fast_hot stopped at 3.97 to 5.75 us. Fix: xtrtol 14, which loosens XSPICE's truncation
   tolerance only as far as the held output allows; the sine deck at fast_hot then ran to its end
   with the codes of the earlier runs (signoff sim build/runs/sine_fh_gear, 2026-12-25).
+- **dc_levels read 3 LSB at fast_hot, one-sided.** The LSB sub-array's top plate lt was reset
+  to vcmt (about 0.28 V) and swung to -0.18 V at +0.45 V input during the MSB cycles, so its NMOS
+  reset switch conducted from ground at 125 C and the error grew with positive input only. Fix:
+  lt is reset to vcm, so it swings vcm +- 0.48 V inside the rails (dc_levels 1 LSB at every
+  corner, local CI run of 30fe53c).
 - **A plain NMOS could not reset the LSB top plates to vcm at slow_cold.** A 1u NMOS at 0.55 V
   is 436 kohm there (tables), and a transient from 1.03 V was still 424 mV high after 240 ns,
   so lt would have drifted from frame to frame: the body effect takes most of the overdrive
