@@ -268,4 +268,4 @@ model, the layout and the datasheet (DR-17, DR-19, DR-20, DR-22, DR-24) are open
      - low
      - It stays a recorded long run at every corner while CI has no room for it (listed).
      - ``make long BENCH=ripple_4m7`` at every corner; *Long runs*.
-     - See *Long runs* (listed ``ripple_4m7_run``).
+     - Met at every corner, 0 to 1 LSB (*Long runs*, commit 30fe53c); listed ``ripple_4m7_run`` while it is outside CI.
