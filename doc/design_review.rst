@@ -216,7 +216,7 @@ model, the layout and the datasheet (DR-17, DR-19, DR-20, DR-22, DR-24) are open
      - ``dac_rails`` at every corner (rows dac_top_min, dac_leak: frames at +-FS and mid-scale
        with the controller's trial codes, the preamplifier as load, a twin DAC with ideal reset
        switches); ``dc_levels`` at every corner.
-     - Met at every corner (local CI run of 30fe53c, 2026-12-25 09:30): the top plates' lowest level 0.041 to 0.044 V, the leakage error 0.004 to 0.059 LSB (fast_hot); dc_levels 1 LSB at every corner (3 LSB at fast_hot before).
+     - Met at every corner (local CI run of 30fe53c, 2026-12-25 09:30): the top plates' lowest level 0.041 to 0.044 V, the leakage error 0.004 to 0.059 LSB (fast_hot); dc_levels 1 LSB at every corner (3 LSB at fast_hot before). Open: at slow_cold the reset gate settles lt too slowly, and the held sample alternates by about 0.57 mV from frame to frame at a fixed input (listed ``dac_lt_settling``).
    * - DR-18
      - Bootstrap phases fight (phib one inverter after phi), and every phase driver is sized
        for 0.5 pF.

@@ -589,6 +589,19 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   so lt would have drifted from frame to frame: the body effect takes most of the overdrive
   that the plan counted on. Fix: a transmission gate, the NMOS with a 3u PMOS on samptb
   (84 kohm at slow_cold, DC run).
+- **The 1u/3u gate on lt leaves a code-dependent error in the held sample at slow_cold (open).**
+  With the input frozen on the 511/512 transition (transition deck, servo frozen, slow_cold), the
+  comparator's input alternated between +396 and -177 uV from frame to frame, where the DAC
+  before this change held 76 uV within 2 uV. The same run with only the DAC put back was steady,
+  and with only the logic profile put back it still alternated. Waveforms showed the
+  track-and-hold's output still moving 20 ns before the sampling instant and lt still 10 to 15 mV
+  from vcm: the bottom plates' step at samp's rise reaches lt, and the 84 kohm gate (a time
+  constant of about 70 ns against the 178 ns to the sampling instant) draws its recovery through
+  the LSB sub-array from the track-and-hold's output. A gate twice as wide (NMOS 2u, PMOS 6u)
+  made frames 1 and 2 steady at 75.6 and 75.4 uV (only the first frame after reset stood 127 uV
+  apart), met dac_rails at every corner (leakage 0.08 LSB at fast_hot) and sine at every corner,
+  but in its CI run ngspice stopped dc_levels at slow_cold on "timestep too small" at 10.97 us,
+  so it is not in this commit (listed dac_lt_settling).
 - **sampb as the DAC bootstrap's discharge phase kept the sampling switches on into the
   reference phase.** After samp fell, the gate stayed at vin + vdda until sampb rose, so the
   reference switches closed while the sampling switches still conducted (thp moved 26 mV at

@@ -42,7 +42,8 @@ the centre (listed `ripple_mismatch_latch`), so an input placed near a code's ed
 
 The transition bench moves the input twice with a fixed gain of 0.71 from the comparator's input
 to the differential input, measured at typ on the earlier DAC. At slow_cold the comparator's
-input moved by -967 uV for a +557 uV step between the two servo frames (the first of them is the
-first frame after reset), so the second step overshot and left 559 uV at the judged strobe,
-where the bench's premise allows 2 uV. At fast_hot it left 4.8 uV, as before this change. A gain
+input moved by -967 uV for a +557 uV step between the two servo frames, because the held sample
+there alternates by about 0.57 mV from frame to frame (the same deck with its servo frozen, listed
+`dac_lt_settling`), so the second step overshot and left 559 uV at the judged strobe, where the
+bench's premise allows 2 uV. At fast_hot it left 4.8 uV, as before this change. A gain
 measured in each run from the servo's own two frames is the fix (listed `long_transition`).
