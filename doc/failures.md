@@ -593,7 +593,7 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   With the input frozen on the 511/512 transition (transition deck, servo frozen, slow_cold), the
   comparator's input alternated between +396 and -177 uV from frame to frame, where the DAC
   before this change held 76 uV within 2 uV. The same run with only the DAC put back was steady,
-  and with only the logic profile put back it still alternated. Waveforms showed the
+  and with only the logic profile or only phasegen put back it still alternated. Waveforms showed the
   track-and-hold's output still moving 20 ns before the sampling instant and lt still 10 to 15 mV
   from vcm: the bottom plates' step at samp's rise reaches lt, and the 84 kohm gate (a time
   constant of about 70 ns against the 178 ns to the sampling instant) draws its recovery through
