@@ -601,7 +601,9 @@ Each entry: symptom, cause, fix. Runs named are `signoff sim signoff/scratch_th.
   made frames 1 and 2 steady at 75.6 and 75.4 uV (only the first frame after reset stood 127 uV
   apart), met dac_rails at every corner (leakage 0.08 LSB at fast_hot) and sine at every corner,
   but in its CI run ngspice stopped dc_levels at slow_cold on "timestep too small" at 10.97 us,
-  so it is not in this commit (listed dac_lt_settling).
+  so it is not in this commit (listed dac_lt_settling). The other whole-macro rows of that run
+  were met: sine 2 LSB and ripple 0 LSB at every corner, startup 2.96 us, and at typ
+  reset_midframe 1 LSB and transition 1.09 ns.
 - **sampb as the DAC bootstrap's discharge phase kept the sampling switches on into the
   reference phase.** After samp fell, the gate stayed at vin + vdda until sampb rose, so the
   reference switches closed while the sampling switches still conducted (thp moved 26 mV at
