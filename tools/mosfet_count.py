@@ -9,37 +9,26 @@ total. A MOSFET is an instance of a model named sg13_lv_nmos or sg13_lv_pmos (th
 subcircuits) or an M line; a multi-finger device (ng=) counts once, and the kit's passives none. --extracted replaces a cell's
 schematic by the named netlist (the drawn core's extraction). An instance of a subcircuit that no
 file defines fails the count."""
-import re
 import sys
 from collections import Counter
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "python"))
+from aub_sar.model import _subckts  # noqa: E402
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 PASSIVES = ("cap_cmim", "rppd", "rsil", "rhigh")
 
 
 def read_subckts(texts):
-    """Subcircuit name -> list of (instance name, master) from SPICE texts (continuations joined)."""
-    subckts, current = {}, None
+    """Subcircuit name -> list of (instance name, master) from SPICE texts."""
+    subckts = {}
     for text in texts:
-        lines = []
-        for raw in text.splitlines():
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:]
-            else:
-                lines.append(raw)
-        for line in lines:
-            words = line.split()
-            if not words or words[0].startswith("*"):
-                continue
-            head = words[0].lower()
-            if head == ".subckt":
-                current = words[1].lower()
-                subckts[current] = []
-            elif head == ".ends":
-                current = None
-            elif current is not None and head[0] in "xm":
-                args = [w for w in words[1:] if "=" not in w]
-                subckts[current].append((words[0], "__mos__" if head[0] == "m" else args[-1].lower()))
+        for name, elements in _subckts(text).items():
+            subckts[name.lower()] = [
+                (words[0], "__mos__" if words[0][0] in "mM" else
+                 [w for w in words[1:] if "=" not in w][-1].lower())
+                for words in elements if words[0][0] in "xXmM"]
     return subckts
 
 
