@@ -195,7 +195,9 @@ Third round
 The third round read the landed design (*aub_predictive_sar: design review of the
 architecture*, "Third round": DR-16 to DR-27). Its findings on the comparator's noise, the
 model, the layout and the datasheet (DR-17, DR-19, DR-20, DR-22, DR-24) are open and listed in
-``signoff/pending``.
+``signoff/pending``. The fourth round (DR-28 to DR-34) bears on the second interleaved
+channel, which is not built yet (listed ``second_channel``), so none of its findings has a test
+or run yet.
 
 .. list-table::
    :header-rows: 1

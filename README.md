@@ -78,7 +78,8 @@ this "on the schematic"). That run ended SIGNOFF OPEN for the macro, because the
 boot_stress (every terminal pair of the bootstrap devices, bulk included) is missed at every
 corner and listed in `signoff/pending`, and SIGNOFF PASS for th_core. The three planted faults of
 the macro's configuration were caught. The commit that lands changes only documents, the
-pending list's wording and a comment in phasegen after that run. The project's whole-macro rows
+pending list's wording, a comment in phasegen and the MOSFET counter's netlist reader (its test
+run by pytest) after that run. The project's whole-macro rows
 outside CI are recorded in *Long runs* (`doc/long_runs.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
