@@ -155,7 +155,7 @@ that does not exist; **medium**, a row passes for the wrong reason or a run cann
      - ``model`` at every corner (row sndr); ``agreement`` at typ (row model_agreement, the
        8-sample sine on transistors and on the model); the DAC bridge fault (32/28 Cu) caught
        by row sndr.
-     - Met: sndr_db 57.99, 58.53, 57.02, 56.88 dB at typ, slow_cold, slow_hot, fast_hot (at least 56; the stretch 59 not met, listed); third harmonic -80, -84, -69, -75 dBc; agreement rms 0.50 LSB at typ (signoff sim runs of the model and agreement benches, 2026-12-24; the model's figures repeated by the local CI run of ea50747). Open: the noise figures are estimates and leave out the latch's own noise (listed ``model_noise_estimates``).
+     - Not shown met: the latch's own noise counts as zero, and with it the row fails at fast_hot (listed ``model_noise_estimates``). sndr_db 57.99, 58.53, 57.02, 56.88 dB at typ, slow_cold, slow_hot, fast_hot (at least 56; the stretch 59 not met, listed); third harmonic -80, -84, -69, -75 dBc; agreement rms 0.50 LSB at typ (signoff sim runs of the model and agreement benches, 2026-12-24; the model's figures repeated by the local CI run of ea50747). The other noise figures are estimates.
    * - Case 2
      - The shared supply carried almost no logic current.
      - medium

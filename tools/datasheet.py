@@ -775,7 +775,7 @@ def build(root, signoff_build, run, model_run, model_figures, doc):
     w("### 5.4 Figures of the real-number model with typical parameters")
     w("")
     w(f"From **{model_run}**, not the `sndr` row's figure (that row takes the model with "
-      "extracted-core and corner parameters through a signoff bench, not built yet):")
+      "extracted-core and corner parameters through the model bench at every corner):")
     w("")
     w("| Figure | Value | Unit |")
     w("|---|---|---|")

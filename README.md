@@ -37,7 +37,10 @@ blocks carry estimated wire loads. The controller goes through the kit's stock O
 
 One conversion frame is 14 clock cycles: track in cycles 0-9 (while the DAC and comparator
 convert the previous sample, one bit a cycle), settle in 10, hold in 11-13. A sample's code is
-registered 14 cycles after its sampling edge (phi1e falling at the end of cycle 9).
+registered 14 cycles after its sampling edge (phi1e falling at the end of cycle 9). The input
+stays connected to the network through settle and hold, so a step after phi1e falls moves the
+held sample; a multiplexed input must switch in track (cycles 0-9) and settle before phi1e
+falls.
 
 | file | what |
 |---|---|
@@ -127,6 +130,9 @@ outside CI are recorded in *Long runs* (`doc/long_runs.md`).
 | DR-18: the largest voltage across any two terminals of any device of the ten bootstraps (th_net's eight, the DAC's two), against the kit's gate limit (SG13G2 Process Specification, section 2.1) | at most 1.65 | 1.8679 | V | fast_hot | 1.7113 | 1.8679 | missed on the schematic |
 | DR-18: the largest gate-source, gate-drain or drain-source voltage of any device of the ten bootstraps, against the kit's gate limit (SG13G2 Process Specification, section 2.1) | at most 1.65 | 1.5783 | V | fast_hot | 1.3723 | 1.5783 | met on the schematic |
 | DR-18: each bootstrap's discharge phase (phi1db, phiseb, phi2b) falls before its charge phase rises and rises after it falls | at least 0.1 | 0.31125 | ns | fast_hot | 0.31125 | 0.59777 | met on the schematic |
+
+The sndr row is not shown met: its model counts the latch's own noise as zero, and with that
+noise counted the row fails at fast_hot (listed `model_noise_estimates`).
 
 The drawn core's own configuration (`signoff/th_core.toml`, kind analog) passed in the same run
 with DRC 0 violations, an LVS match, capacitance extraction, an area of 34122 um2 and its
