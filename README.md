@@ -74,16 +74,15 @@ falls.
 ## Results
 
 The tables below are signoff's spec/table.md of each configuration from the local run of
-`.ci/run` on a clean clone of commit 30fe53c (2026-12-25 09:30 UTC, 4295 s on 8 cores, the
-long runs of *Long runs* beside it at nice 19). Every macro row runs on the extraction of the
+`.ci/run` on a clean clone of commit 81047f4 (2026-12-26 00:59 UTC, 3507 s on 8 cores); the run
+of 30fe53c (2026-12-25) gave the same tables. Every macro row runs on the extraction of the
 drawn core th_core; the other blocks are schematics with estimated wire loads (signoff words
-this "on the schematic"). That run ended SIGNOFF OPEN for the macro, because the row
-boot_stress (every terminal pair of the bootstrap devices, bulk included) is missed at every
-corner and listed in `signoff/pending`, and SIGNOFF PASS for th_core. The three planted faults of
-the macro's configuration were caught. The commit that lands changes only documents, the
-pending list's wording, a comment in phasegen and the MOSFET counter's netlist reader (its test
-run by pytest) after that run. The project's whole-macro rows
-outside CI are recorded in *Long runs* (`doc/long_runs.md`).
+this "on the schematic"). That run ended SIGNOFF OPEN for the macro, because the row boot_stress
+(every terminal pair of the bootstrap devices, bulk included) is missed at every corner and
+listed in `signoff/pending`, and SIGNOFF PASS for th_core. The three planted faults of the
+macro's configuration were caught. The commit that lands changes only this README's and the
+pending list's account of that run after it. The project's whole-macro rows outside CI are
+recorded in *Long runs* (`doc/long_runs.md`).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -181,37 +180,38 @@ signed off; SIGNOFF OPEN means that everything that failed is on the pending lis
 
 T_f is one thread's wall time per simulated frame (1 us) of the whole macro, as CI prints it
 (`tools/sim_time.py`). The whole-macro decks run at reltol 1e-4 with gear, KLU and xtrtol 14, on
-the extracted core. The table is that of the local CI run of 30fe53c (8 simulations at a time).
+the extracted core. The table is that of the local CI run of 81047f4 (8 simulations at a time).
 
 ```
 bench            corner      frames  wall min  T_f min/frame
-sine             fast_hot     10.21      22.3           2.18
-sine             slow_cold    10.21      23.7           2.32
-sine             slow_hot     10.21      22.7           2.22
-sine             typ          10.21      23.0           2.25
-dc_levels        fast_hot     11.21      23.3           2.07
-dc_levels        slow_cold    11.21      24.6           2.20
-dc_levels        slow_hot     11.21      22.7           2.03
-dc_levels        typ          11.21      23.9           2.13
-ripple           fast_hot     11.21      19.8           1.76
-ripple           slow_cold    11.21      20.7           1.85
-ripple           slow_hot     11.21      19.8           1.77
-ripple           typ          11.21      19.7           1.76
-startup          fast_hot      7.00      11.5           1.64
-startup          slow_cold     7.00      11.7           1.67
-startup          slow_hot      7.00      11.4           1.63
-startup          typ           7.00      11.3           1.61
-reset_midframe   typ           6.00      11.1           1.85
-transition       typ           4.21       8.4           2.00
-power            typ           2.43      19.1           7.85
+sine             fast_hot     10.21      18.0           1.76
+sine             slow_cold    10.21      18.4           1.80
+sine             slow_hot     10.21      18.1           1.77
+sine             typ          10.21      18.3           1.79
+dc_levels        fast_hot     11.21      19.3           1.72
+dc_levels        slow_cold    11.21      19.9           1.78
+dc_levels        slow_hot     11.21      19.1           1.70
+dc_levels        typ          11.21      19.3           1.72
+ripple           fast_hot     11.21      18.2           1.62
+ripple           slow_cold    11.21      19.4           1.73
+ripple           slow_hot     11.21      18.1           1.61
+ripple           typ          11.21      18.5           1.65
+startup          fast_hot      7.00      10.2           1.45
+startup          slow_cold     7.00      10.9           1.55
+startup          slow_hot      7.00      10.0           1.43
+startup          typ           7.00      10.5           1.50
+reset_midframe   typ           6.00       9.0           1.50
+transition       typ           4.21       6.8           1.62
+power            typ           2.43      16.5           6.77
 frames simulated in all: 171.2
 ```
 
-That run took 4295 s in all on 8 cores, within the plan's 80 minutes. The specification's aim
-of 30 minutes is not met (listed `ci_time_budget`), and a 2-core machine would need about four
-hours. The trapezoidal method ran the sine deck at fast_hot in 934 s against gear's 1218 s with
-the same codes (signoff sim runs build/runs/sine_fh_trap and sine_fh_gear); it is not used until
-whole runs of every whole-macro bench agree at every corner (listed `trap_method`).
+That run took 3507 s in all on 8 cores, within the plan's 80 minutes (the run of 30fe53c, with
+the long runs beside it at nice 19, took 4295 s). The specification's aim of 30 minutes is not
+met (listed `ci_time_budget`), and a 2-core machine would need about three hours. The
+trapezoidal method ran the sine deck at fast_hot in 934 s against gear's 1218 s with the same
+codes (signoff sim runs build/runs/sine_fh_trap and sine_fh_gear); it is not used until whole
+runs of every whole-macro bench agree at every corner (listed `trap_method`).
 
 The MOSFETs of each block (`make mosfets`, the drawn core counted from the run's extraction)
 are listed below, before this change (commit 8028c54) and now.
